@@ -1,0 +1,29 @@
+* Current mirror
+.subckt mirror G A B TOP PROBE PDB VDD GND
+
+* MA two units into node A
+XRA1 VDD sA1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMA1 A G sA1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XRA2 VDD sA2 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMA2 A G sA2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+
+* MB two units into node B
+XRB1 VDD sB1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMB1 B G sB1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XRB2 VDD sB2 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMB2 B G sB2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+
+* MO one unit into the ladder, half the branch current
+XRO VDD sO GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMO TOP G sO VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+
+* MPROBE one unit into the start-up replica
+XRP VDD sP GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMP PROBE G sP VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+
+* Power-down pull-up of G
+XMPD G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only in PD, small to keep G light
+
+* Wire load of G, 120 um across the mirror
+CwireG G GND 12f
+.ends mirror

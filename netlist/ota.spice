@@ -1,0 +1,31 @@
+* Error amplifier
+.subckt ota INP INN G VBP PD PDB VDD GND
+
+* Bias from a resistor
+XMP12 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_pb} l={l_pb} ad={0.29*w_pb} as={0.29*w_pb} pd={2*(w_pb+0.29)} ps={2*(w_pb+0.29)}
+XRB VBP NB GND sky130_fd_pr__res_high_po w={w_core} l={l_rb}
+XMSW NB PDB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tail, kept off G
+XMP11 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_pt} l={l_pb} ad={0.29*w_pt} as={0.29*w_pt} pd={2*(w_pt+0.29)} ps={2*(w_pt+0.29)} $ a tail fed from G starves while G is high, and the loop then latches at zero current
+
+* Input pair, wells on the common source
+XMP1 D1 INN S S sky130_fd_pr__pfet_01v8_lvt w={w_in} l={l_in} ad={0.29*w_in} as={0.29*w_in} pd={2*(w_in+0.29)} ps={2*(w_in+0.29)} $ area sets the offset
+XMP2 X INP S S sky130_fd_pr__pfet_01v8_lvt w={w_in} l={l_in} ad={0.29*w_in} as={0.29*w_in} pd={2*(w_in+0.29)} ps={2*(w_in+0.29)} $ area sets the offset
+
+* Mirror load
+XMN3 D1 D1 GND GND sky130_fd_pr__nfet_01v8 w={w_nl} l={l_nl} ad={0.29*w_nl} as={0.29*w_nl} pd={2*(w_nl+0.29)} ps={2*(w_nl+0.29)}
+XMN4 X D1 GND GND sky130_fd_pr__nfet_01v8 w={w_nl} l={l_nl} ad={0.29*w_nl} as={0.29*w_nl} pd={2*(w_nl+0.29)} ps={2*(w_nl+0.29)}
+
+* Second stage
+XMN6 G X GND GND sky130_fd_pr__nfet_01v8 w={w_n6} l={l_nl} ad={0.29*w_n6} as={0.29*w_n6} pd={2*(w_n6+0.29)} ps={2*(w_n6+0.29)} $ current density of MN4, so no systematic offset
+XMP7 G VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_p7} l={l_pb} ad={0.29*w_p7} as={0.29*w_p7} pd={2*(w_p7+0.29)} ps={2*(w_p7+0.29)}
+
+* Compensation
+XRZ G Z GND sky130_fd_pr__res_high_po w={w_core} l={l_rz} $ above 1/gm of MN6, zero in the left half-plane
+XCC Z X sky130_fd_pr__cap_mim_m3_1 w={w_cc} l={w_cc}
+
+* Power-down switches
+XMPD2 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND1 X PD GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ota
