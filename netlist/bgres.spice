@@ -1,4 +1,5 @@
 * Core resistors
+.include sizes.spice
 .subckt bgres A B EB GND
 
 * R1 one unit, sets the PTAT current dVBE/R1

@@ -1,4 +1,5 @@
 * Current mirror
+.include sizes.spice
 .subckt mirror G A B TOP PROBE PDB VDD GND
 
 * MA two units into node A

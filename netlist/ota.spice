@@ -1,13 +1,14 @@
 * Error amplifier
+.include sizes.spice
 .subckt ota INP INN G VBP PD PDB VDD GND
 
 * Bias from a resistor
-XMP12 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_pb} l={l_pb} ad={0.29*w_pb} as={0.29*w_pb} pd={2*(w_pb+0.29)} ps={2*(w_pb+0.29)}
+XMP12 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb} l={l_pb} ad={0.29*w_pb} as={0.29*w_pb} pd={2*(w_pb+0.29)} ps={2*(w_pb+0.29)}
 XRB VBP NB GND sky130_fd_pr__res_high_po w={w_core} l={l_rb}
 XMSW NB PDB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, kept off G
-XMP11 S VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_pt} l={l_pb} ad={0.29*w_pt} as={0.29*w_pt} pd={2*(w_pt+0.29)} ps={2*(w_pt+0.29)} $ a tail fed from G starves while G is high, and the loop then latches at zero current
+XMP11 S VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pt} l={l_pb} ad={0.29*w_pt} as={0.29*w_pt} pd={2*(w_pt+0.29)} ps={2*(w_pt+0.29)} $ a tail fed from G starves while G is high, and the loop then latches at zero current
 
 * Input pair, wells on the common source
 XMP1 D1 INN S S sky130_fd_pr__pfet_01v8_lvt w={w_in} l={l_in} ad={0.29*w_in} as={0.29*w_in} pd={2*(w_in+0.29)} ps={2*(w_in+0.29)} $ area sets the offset
@@ -19,7 +20,7 @@ XMN4 X D1 GND GND sky130_fd_pr__nfet_01v8 w={w_nl} l={l_nl} ad={0.29*w_nl} as={0
 
 * Second stage
 XMN6 G X GND GND sky130_fd_pr__nfet_01v8 w={w_n6} l={l_nl} ad={0.29*w_n6} as={0.29*w_n6} pd={2*(w_n6+0.29)} ps={2*(w_n6+0.29)} $ current density of MN4, so no systematic offset
-XMP7 G VBP VDD VDD sky130_fd_pr__pfet_01v8 w={w_p7} l={l_pb} ad={0.29*w_p7} as={0.29*w_p7} pd={2*(w_p7+0.29)} ps={2*(w_p7+0.29)}
+XMP7 G VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_p7} l={l_pb} ad={0.29*w_p7} as={0.29*w_p7} pd={2*(w_p7+0.29)} ps={2*(w_p7+0.29)}
 
 * Compensation
 XRZ G Z GND sky130_fd_pr__res_high_po w={w_core} l={l_rz} $ above 1/gm of MN6, zero in the left half-plane

@@ -1,0 +1,23 @@
+* Wake-up from PD falling
+.include ../netlist/wakeref.spice
+
+* Supply and pins, code 16
+Vdd vdd 0 {vdd}
+Vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+Rpd pd_drive pd 1k
+Rt4 t4 vdd 1k
+Rt3 t3 0 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref
+Cload vref 0 2p
+
+.control
+set num_threads=1
+set numdgt=12
+tran 10n 60u
+meas tran vref_end avg v(vref) from=55u to=60u
+wrdata wake.txt v(vref) v(pd)
+.endc
+.end
