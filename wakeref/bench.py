@@ -75,6 +75,7 @@ def run_trim():
     v16, code, vref = measure_trim()
     print(f"untrimmed_mv = {trim.error_mv(v16):.4f}")
     print(f"code = {code}")
+    print(f"trim_bits = {code:05b}")
     print(f"vref_trimmed = {vref:.6f}")
     print(f"error_mv = {trim.error_mv(vref):.4f}")
 
@@ -124,12 +125,31 @@ def run_whole():
     print(f"error_mv = {trim.error_mv(final):.4f}")
 
 
+def run_deck(path):
+    """A plain bench deck with the kit's models of one corner, outside the sign-off tool."""
+    head, folder, vdd = setting()
+    source = Path(path).resolve()
+    body = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(source.parent / match[1]).resolve()}", source.read_text())
+    title, rest = body.split("\n", 1)
+    deck = folder / source.name
+    deck.write_text(f"{title}\n{head}\n.param vdd={vdd}\n{rest}")
+    text = ngspice.run(deck, folder / f"{source.stem}.log")
+    for name, number in ngspice.values(text).items():
+        print(f"{name} = {number:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wakeref.bench")
-    parser.add_argument("bench", choices=("trim", "tc", "whole"))
+    parser.add_argument("bench", choices=("trim", "tc", "whole", "deck"))
+    parser.add_argument("deck", nargs="?", help="the deck, for the bench deck")
     args = parser.parse_args(argv)
+    if args.bench == "deck" and not args.deck:
+        parser.error("the bench deck needs the path of a deck")
     try:
-        {"trim": run_trim, "tc": run_tc, "whole": run_whole}[args.bench]()
+        if args.bench == "deck":
+            run_deck(args.deck)
+        else:
+            {"trim": run_trim, "tc": run_tc, "whole": run_whole}[args.bench]()
     except (trim.TrimError, ngspice.SimulationError, tcbox.TcError, RuntimeError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)
         return 1

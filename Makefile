@@ -1,0 +1,45 @@
+# Wakeref build and benches
+
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+SEED ?=
+BENCH ?= wake
+CONFIG = signoff/wakeref.toml
+
+.PHONY: all size ladder sim trim wake codes test signoff clean
+
+all: size
+
+# Sizes from gm/ID tables, and the generated ladder
+size: ladder
+	$(PYTHON) -m wakeref.sizing netlist/sizes.spice
+
+ladder:
+	$(PYTHON) netlist/gen_ladder.py
+
+# One bench at one corner, through the sign-off tool's model loading
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --out build/sim/$(BENCH)-$(CORNER)
+
+# Untrimmed VREF, the code and the trimmed VREF of one corner and mismatch seed
+trim:
+	CORNER=$(CORNER) SEED=$(SEED) TEMP=$(or $(TEMP),27) VDD=$(VDD) $(PYTHON) -m wakeref.bench trim
+
+# Power-down and wake-up at one corner
+wake:
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim/wake-$(CORNER)
+
+# Ladder code sweep (step linearity)
+codes:
+	CORNER=$(CORNER) $(PYTHON) -m wakeref.bench deck bench/ladder_codes.sp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: size
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

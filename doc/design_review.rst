@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by reading and hand analysis. Each finding below gives the failing case, its severity, the fix and the test or run that covers it. A later case from a second reading of the plan is listed last. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With node A on the non-inverting input, the DC return ratio is positive and G latches near ground.
+     - critical
+     - Node B drives the non-inverting input, so G rises when V(B) − V(A) rises.
+     - The loop bench prints ``return_sign`` (+1 at every corner) and gives no figure unless the operating-point VREF is within 0.6 V ± 50 mV. The psrr bench has the same guard.
+   * - 2
+     - A 35 um² input pair gives an untrimmed spread of 14 to 16 mV, and some of 30 seeds cannot be trimmed.
+     - major
+     - Input pair of 120 um² a side, untrimmed VREF centred near 604 mV, ratio-metric code 16 + round(231 (0.6/V16 − 1)).
+     - Rows trim_error and untrimmed_sigma (30 seeds, sigma 9.75 mV), and the edge tests of the trim procedure in ``tests/test_trim.py``.
+   * - 3
+     - A regular pfet_01v8 on G needs 1.40 V at ss, 1.62 V, 0 C, so G falls to ground.
+     - critical
+     - Every PMOS on G is pfet_01v8_lvt. The headroom at ss, 1.62 V, 0 C (``bench/headroom.sp`` through ``python3 -m wakeref.bench deck``) is VBE 0.748 V, tail VSD 0.292 V, G 0.447 V and second-stage VDS 0.447 V.
+     - Every row at ss, and the headroom run.
+   * - 4
+     - At a 3 MHz crossover the margin was 54 degrees.
+     - major
+     - The loop crosses at 1.7 to 3.4 MHz with Rz at 2/gm of the second stage.
+     - loop_pm at every corner on the schematic (58.7 degrees worst, at ff). The pole and zero table per corner and the extracted run are not done yet.
+   * - 5
+     - A loop broken without the load on G misreads the margin.
+     - major
+     - Middlebrook double injection (voltage and current) at the amplifier output, with the mirror gates left on G.
+     - ``bench/loop.sp``.
+   * - 6
+     - On the 1 ms ramp VREF settles before VDD reaches 1.62 V, and at ss the crossing is never seen.
+     - critical
+     - t0 = tramp · 1.62/vdd, final value as the mean at the end of the run, figure max(0, last exit − t0).
+     - wake_ramp_1us and wake_ramp_1ms at every corner, and the known-answer tests in ``tests/test_settle.py``.
+   * - 7
+     - A start-up that releases in the dead zone stalls at a third of the current or falls back to zero.
+     - major
+     - The start-up pair injects into node A until the probe current across a replica of 0.8 R2 exceeds V(A), which happens near 70 % of the final current, and it defaults to injecting with both inputs at ground.
+     - wake_pd and both ramp rows at every corner. Wake from PD with the largest-offset seeds (samples 11 and 2, +22 mV and −15 mV untrimmed) settles in 4.70 and 4.70 us at ss, 1.98 V, 0 C and in 4.18 and 4.11 us at ff, 1.62 V, 110 C (``bench/wake.sp`` through ``python3 -m wakeref.bench deck`` and ``python3 -m wakeref.settle``).
+   * - 8
+     - On the 1 ms ramp at ff, VDD still rises 0.32 V after 1.62 V, which needs 41 dB of DC rejection.
+     - minor
+     - DC rejection from the two-stage loop gain, with MO matched to MA in length.
+     - psrr_dc (56.7 dB worst, at ff) and wake_ramp_1ms.
+   * - 9
+     - A res_high_po head of 718 Ω at 0.35 um is more than one tap segment.
+     - minor
+     - Ladder units of 1 um width (300 Ω head in a 1.14 kΩ segment), every unit of R3 the same.
+     - ``make codes``: steps of 0.4328 to 0.4330 % at every corner.
+   * - 10
+     - The wake and ramp rows would pass a reference that settles at a wrong level, such as 0.2 V after a stalled start-up, because the band is centred on the final mean.
+     - major
+     - The settling measurement refuses a final mean outside 0.6 V ± 50 mV, so the row gets no figure and fails.
+     - ``tests/test_settle.py`` (a stalled wake to 0.2 V must raise), and the wake and ramp rows.
