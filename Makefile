@@ -8,7 +8,7 @@ SEED ?=
 BENCH ?= wake
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder sim trim wake codes test signoff clean
+.PHONY: all size ladder sim trim wake codes poles test signoff clean
 
 all: size
 
@@ -34,6 +34,10 @@ wake:
 # Ladder code sweep (step linearity)
 codes:
 	CORNER=$(CORNER) $(PYTHON) -m wakeref.bench deck bench/ladder_codes.sp
+
+# Loop figures and the closed-loop poles and zeros at the three corners
+poles:
+	$(PYTHON) -m wakeref.loopfit tt ss ff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -40,6 +40,9 @@ if abs(vref_op - 0.6) < 0.05
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  * return ratio and closed-loop impedance at G, for the pole and zero table (make poles)
+  wrdata loop_gain.txt loop
+  wrdata closed_g.txt ac2.v(g)
   let return_sign = real(loop[0])/abs(real(loop[0]))
   let dc_return_db = loop_db[0]
   print return_sign dc_return_db

@@ -21,17 +21,17 @@ The plan of the macro was reviewed before design work by reading and hand analys
      - A 35 um² input pair gives an untrimmed spread of 14 to 16 mV, and some of 30 seeds cannot be trimmed.
      - major
      - Input pair of 120 um² a side, untrimmed VREF centred near 604 mV, ratio-metric code 16 + round(231 (0.6/V16 − 1)).
-     - Rows trim_error and untrimmed_sigma (30 seeds, sigma 9.75 mV), and the edge tests of the trim procedure in ``tests/test_trim.py``.
+     - Rows trim_error and untrimmed_sigma (30 seeds, sigma 9.70 mV), and the edge tests of the trim procedure in ``tests/test_trim.py``.
    * - 3
      - A regular pfet_01v8 on G needs 1.40 V at ss, 1.62 V, 0 C, so G falls to ground.
      - critical
-     - Every PMOS on G is pfet_01v8_lvt. The headroom at ss, 1.62 V, 0 C (``bench/headroom.sp`` through ``python3 -m wakeref.bench deck``) is VBE 0.748 V, tail VSD 0.292 V, G 0.447 V and second-stage VDS 0.447 V.
+     - Every PMOS on G is pfet_01v8_lvt. The headroom at ss, 1.62 V, 0 C (``bench/headroom.sp`` through ``python3 -m wakeref.bench deck``) is VBE 0.748 V, tail VSD 0.292 V, G 0.459 V and second-stage VDS 0.459 V.
      - Every row at ss, and the headroom run.
    * - 4
      - At a 3 MHz crossover the margin was 54 degrees.
      - major
-     - The loop crosses at 1.7 to 3.4 MHz with Rz at 2/gm of the second stage.
-     - loop_pm at every corner on the schematic (58.7 degrees worst, at ff). The pole and zero table per corner and the extracted run are not done yet.
+     - The loop crosses at 2.5 to 4.5 MHz. The mirror units are 3 um long, which keeps the zero where their gate capacitance bypasses the source degeneration above the crossover, and Rz is 3/gm of the second stage, which puts the Miller zero in the left half-plane near 16 MHz.
+     - loop_pm at every corner on the schematic (69.5 degrees worst, at ff), and the pole and zero table below (``make poles``). The extracted run is not done yet.
    * - 5
      - A loop broken without the load on G misreads the margin.
      - major
@@ -46,12 +46,12 @@ The plan of the macro was reviewed before design work by reading and hand analys
      - A start-up that releases in the dead zone stalls at a third of the current or falls back to zero.
      - major
      - The start-up pair injects into node A until the probe current across a replica of 0.8 R2 exceeds V(A), which happens near 70 % of the final current, and it defaults to injecting with both inputs at ground.
-     - wake_pd and both ramp rows at every corner. Wake from PD with the largest-offset seeds (samples 11 and 2, +22 mV and −15 mV untrimmed) settles in 4.70 and 4.70 us at ss, 1.98 V, 0 C and in 4.18 and 4.11 us at ff, 1.62 V, 110 C (``bench/wake.sp`` through ``python3 -m wakeref.bench deck`` and ``python3 -m wakeref.settle``).
+     - wake_pd and both ramp rows at every corner. Wake from PD with the largest-offset seeds (samples 11 and 2, +20.5 mV and −16.9 mV untrimmed) settles in 4.67 and 4.66 us at ss, 1.98 V, 0 C and in 3.93 and 3.88 us at ff, 1.62 V, 110 C (``bench/wake.sp`` through ``python3 -m wakeref.bench deck`` and ``python3 -m wakeref.settle``).
    * - 8
      - On the 1 ms ramp at ff, VDD still rises 0.32 V after 1.62 V, which needs 41 dB of DC rejection.
      - minor
      - DC rejection from the two-stage loop gain, with MO matched to MA in length.
-     - psrr_dc (56.7 dB worst, at ff) and wake_ramp_1ms.
+     - psrr_dc (55.4 dB worst, at ff) and wake_ramp_1ms.
    * - 9
      - A res_high_po head of 718 Ω at 0.35 um is more than one tap segment.
      - minor
@@ -61,4 +61,47 @@ The plan of the macro was reviewed before design work by reading and hand analys
      - The wake and ramp rows would pass a reference that settles at a wrong level, such as 0.2 V after a stalled start-up, because the band is centred on the final mean.
      - major
      - The settling measurement refuses a final mean outside 0.6 V ± 50 mV, so the row gets no figure and fails.
-     - ``tests/test_settle.py`` (a stalled wake to 0.2 V must raise), and the wake and ramp rows.
+     - ``tests/test_settle.py`` (a stalled wake to 0.2 V must raise), the wake and ramp rows, and the project's own rows wake_level, ramp_level_1us and ramp_level_1ms in ``signoff/wakeref.toml``, which print the final mean VREF that each settling figure is measured at.
+
+Loop poles and zeros
+--------------------
+
+``make poles`` (``python3 -m wakeref.loopfit tt ss ff``) runs the loop bench at each corner. The open-loop figures come from the return ratio found by double injection; the gain margin is taken where its phase first falls through −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.04 dB and 0.2 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. Schematic netlists, 2 pF on VREF, code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC return ratio
+     - Crossover
+     - Phase margin
+     - Phase −180 at
+     - Gain margin
+     - Closed-loop poles
+     - Zeros at G
+   * - tt, 1.8 V, 27 C
+     - 67.4 dB
+     - 3.66 MHz
+     - 76.1 deg
+     - 9.07 MHz
+     - 7.6 dB
+     - pair 10.3 MHz Q 0.66; pair 29.7 MHz Q 0.63
+     - 125 kHz; pair 28.5 MHz Q 0.52
+   * - ss, 1.62 V, 0 C
+     - 66.2 dB
+     - 2.50 MHz
+     - 80.4 deg
+     - 6.92 MHz
+     - 9.7 dB
+     - 5.61 MHz; pair 21.8 MHz Q 0.54
+     - 90 kHz; 43.2 MHz
+   * - ff, 1.98 V, 110 C
+     - 59.5 dB
+     - 4.48 MHz
+     - 69.5 deg
+     - 9.67 MHz
+     - 6.2 dB
+     - pair 9.55 MHz Q 0.95; pair 28.7 MHz Q 0.63
+     - 389 kHz; pair 21.8 MHz Q 0.53
+
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz at 3/gm6 (49 kohm, gm6 of 62 uS at tt from the operating point) against Cc of 0.30 pF puts the Miller zero at gm6/(2 Cc), about 16 MHz in the left half-plane, by design; the fit of the impedance at G does not show it separately. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.

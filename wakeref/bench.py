@@ -21,8 +21,11 @@ def top_subcircuit():
     return match[0]
 
 
-def setting():
-    """Header and netlist lines, from the sign-off tool where it runs this, else from the kit and the project."""
+def setting(top=True):
+    """Header and netlist lines, from the sign-off tool where it runs this, else from the kit and the project.
+
+    A plain deck includes the top netlist itself, so it asks for the kit's header alone (top=False).
+    """
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,7 +37,7 @@ def setting():
     temp = os.environ.get("TEMP") or None
     vdd = float(os.environ.get("VDD") or kit.CORNERS[corner]["vdd"])
     text = kit.header(corner, temp=temp, vdd=vdd, seed=int(seed) if seed else None)
-    return f"{text}\n.include {TOP}\n", folder, vdd
+    return (f"{text}\n.include {TOP}\n" if top else f"{text}\n"), folder, vdd
 
 
 def pins(code):
@@ -127,7 +130,7 @@ def run_whole():
 
 def run_deck(path):
     """A plain bench deck with the kit's models of one corner, outside the sign-off tool."""
-    head, folder, vdd = setting()
+    head, folder, vdd = setting(top=False)
     source = Path(path).resolve()
     body = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(source.parent / match[1]).resolve()}", source.read_text())
     title, rest = body.split("\n", 1)

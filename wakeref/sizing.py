@@ -17,19 +17,20 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 VDD = 1.8
 TEMP_K = 300.15
 UNIT_CURRENT = 2.28e-6
-PTAT_CURRENT = 2.09e-6
-R2_OVER_R1 = 10.96
+PTAT_CURRENT = 2.097e-6
+R2_OVER_R1 = 11.04
 DEGENERATION = 0.25
 BIAS_CURRENT = 1.4e-6
 TAIL_CURRENT = 5.0e-6
 STAGE2_CURRENT = 3.5e-6
 GBW = 22e6
+RZ_TIMES = 3.0
 REPLICA_SHARE = 0.8
 
 # Matching areas and lengths
 PAIR_AREA = 120.0
 PAIR_LENGTH = 2.0
-MIRROR_LENGTH = 6.0
+MIRROR_LENGTH = 3.0
 LOAD_LENGTH = 4.0
 BIAS_LENGTH = 2.0
 RES_WIDTH = 1.0
@@ -62,7 +63,7 @@ def sizes():
     # Mirror units
     width = gmid.width_for(PFET_LVT, MIRROR_LENGTH, UNIT_CURRENT, 6.5)
     put("w_mir", round(width, 2), f"gm/ID 6.5 at {UNIT_CURRENT * 1e6:g} uA, strong inversion for matching")
-    put("l_mir", MIRROR_LENGTH, "long for matching and output resistance")
+    put("l_mir", MIRROR_LENGTH, "matching and output resistance against gate load: longer puts the degeneration bypass near the crossover")
     put("l_deg", res_length(DEGENERATION / UNIT_CURRENT), f"{DEGENERATION:g} V of source degeneration")
 
     # Amplifier input pair and load
@@ -89,7 +90,7 @@ def sizes():
     cc = gm_in / (2 * math.pi * GBW)
     put("w_cc", round(math.sqrt(cc / MIM_DENSITY), 2), f"Cc = {cc * 1e12:.2f} pF for {GBW / 1e6:g} MHz")
     gm6 = STAGE2_CURRENT * 17.5
-    put("l_rz", res_length(2 / gm6), f"Rz = 2/gm6 = {2 / gm6 / 1e3:.1f} kohm")
+    put("l_rz", res_length(RZ_TIMES / gm6), f"Rz = {RZ_TIMES:g}/gm6 = {RZ_TIMES / gm6 / 1e3:.1f} kohm, zero in the left half-plane")
 
     # Start-up replica
     replica = REPLICA_SHARE * 2 * R2_OVER_R1 * r1 / 4

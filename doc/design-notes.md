@@ -14,8 +14,14 @@ The plan fed the amplifier tail from a PMOS on G. When G rose, the tail current 
 
 ## PSRR at 10 kHz
 
-With a 1.2 pF Miller capacitor the loop crossed at 0.9 MHz and PSRR at 10 kHz was 35.6 dB at tt. Without the loop a supply step moves VREF about twice as far (the mirror's VSG moves with VDD while the amplifier holds G), so PSRR at 10 kHz is the loop gain there less about 6 dB. The capacitor is now 0.30 pF, for a crossover of 1.7 to 3.4 MHz, and the bias diode is lvt, which raised the ss bias. The row is met with 0.2 dB to spare at ss, which is the first margin to recover.
+With a 1.2 pF Miller capacitor the loop crossed at 0.9 MHz and PSRR at 10 kHz was 35.6 dB at tt. Without the loop a supply step moves VREF about twice as far (the mirror's VSG moves with VDD while the amplifier holds G), so PSRR at 10 kHz is the loop gain there less about 6 dB. The capacitor is now 0.30 pF and the bias diode is lvt, which raised the ss bias. The row is met with 0.2 dB to spare at ss (40.2 dB in the sign-off run of the README), which is the first margin to recover. Shorter mirror units and a larger Rz (next note) left it where it was: the row follows the amplifier's gain at 10 kHz, which is gm of the input pair over Cc, and the pair's tail current at ss is 3.2 uA against 4.9 uA at tt, because the bias resistor sees the lowest supply, the highest resistance and the highest VSG there. A 0.22 pF capacitor gained 1.1 dB at ss but cut the ff phase margin to 50 degrees.
+
+## Gain margin of the loop
+
+The loop met its phase-margin row from the first cut (58.7 degrees at ff), but the pole and zero table showed that the phase fell from −121 degrees at the crossover to −180 degrees within a factor of 1.6 in frequency, where the return ratio was only 3.4 dB below unity at ff (4.6 dB at tt). The closed loop had a pole pair near 5.5 MHz with a Q of 2.6 at ff. The cause is the source degeneration of the mirror: by hand estimate the gate capacitance of each 6 um by 6 um unit (about 0.2 pF) bypasses its 110 kohm source resistor above about 7 MHz, so the mirror's transconductance rises towards 1 + gm R = 2.6 times its low-frequency value just above the crossover, and the magnitude of the return ratio flattens there while the poles of nodes A and B go on taking phase. A second stage of twice the current changed the margin by at most 0.3 dB, which ruled out the pole at G as the cause.
+
+The fix shortens the mirror units to 3 um at the same W/L, which quarters their gate capacitance and moves the bypass well above the crossover, and raises Rz from 2/gm6 to 3/gm6, which moves the Miller zero down to about 16 MHz in the left half-plane. The gain margin is now 6.2 to 9.7 dB and the phase margin 69 to 80 degrees, the worst closed-loop pair has a Q of 0.95 (ff), and the supply rejection is unchanged (`make poles` and the sign-off run of the README). The shorter units have more output conductance: PSRR at DC fell from 56.7 to 55.4 dB at ff, and the trimmed temperature curve tilted, which the next note corrects.
 
 ## Temperature coefficient
 
-With R2/R1 = 10 the trimmed VREF fell 9.3 mV from 0 C to 110 C (141 ppm/C). The ratio was raised to 10.96, and R1 and R2 were scaled so that the untrimmed VREF stays near 604 mV. The box-method figure is now 17 to 21 ppm/C at the three corners.
+With R2/R1 = 10 the trimmed VREF fell 9.3 mV from 0 C to 110 C (141 ppm/C). The ratio was raised to 10.96, and R1 and R2 were scaled so that the untrimmed VREF stays near 604 mV; the box-method figure was then 17 to 21 ppm/C at the three corners. With the 3 um mirror units the curve peaked at 45 C and the figure rose to 25 ppm/C at tt, most likely because the output copy MO sits at a different drain voltage from MA and MB, so its copy error, larger with the shorter units, moves with temperature; no run has separated that cause. The ratio is now 11.04, with the PTAT current at 2.097 uA so that the untrimmed VREF is 604.1 mV at tt; the box-method figure is 18.8 to 21.9 ppm/C (sign-off run of the README).
