@@ -106,12 +106,16 @@ def relocate(poles, sigma):
     return tidy(found)
 
 
+def once(roots, tolerance):
+    """Each real root once (imaginary part below tolerance times its size) and each complex pair by its upper member."""
+    real = [complex(root.real, 0) for root in roots if abs(root.imag) <= tolerance * abs(root)]
+    upper = [root for root in roots if root.imag > tolerance * abs(root)]
+    return sorted(real + upper, key=abs)
+
+
 def tidy(found):
     """Stable poles, each real one once and each complex pair by its upper member."""
-    found = [complex(-abs(root.real), root.imag) for root in found]
-    real = [complex(root.real, 0) for root in found if abs(root.imag) <= 1e-9 * abs(root)]
-    upper = [root for root in found if root.imag > 1e-9 * abs(root)]
-    return sorted(real + upper, key=abs)
+    return once([complex(-abs(root.real), root.imag) for root in found], 1e-9)
 
 
 def vector_fit(s, ratio, count):
@@ -168,10 +172,7 @@ def roots_hz(polynomial, w0):
     if len(polynomial) < 2:
         return []
     scale = w0 / (2 * math.pi)
-    found = [root * scale for root in np.roots(polynomial)]
-    real = [complex(root.real, 0) for root in found if abs(root.imag) <= 1e-6 * abs(root)]
-    upper = [root for root in found if root.imag > 1e-6 * abs(root)]
-    return sorted(real + upper, key=abs)
+    return once([root * scale for root in np.roots(polynomial)], 1e-6)
 
 
 def fit(freq, ratio):
@@ -201,28 +202,37 @@ def fit(freq, ratio):
                    f"{TOL_DEG} degrees; tried " + "; ".join(tried))
 
 
-def crossover(freq, ratio):
-    """Unity-gain frequency and phase margin, by log interpolation between the measured points."""
-    magnitude = 20 * np.log10(np.abs(ratio))
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
+def first_fall(freq, falling, level, other):
+    """Frequency where falling first drops through level, and other there, by log interpolation."""
     for index in range(len(freq) - 1):
-        if magnitude[index] >= 0 > magnitude[index + 1]:
-            share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        if falling[index] > level >= falling[index + 1] or falling[index] >= level > falling[index + 1]:
+            share = (falling[index] - level) / (falling[index] - falling[index + 1])
             log_f = math.log10(freq[index]) + share * math.log10(freq[index + 1] / freq[index])
-            return 10 ** log_f, 180 + phase[index] + share * (phase[index + 1] - phase[index])
-    raise FitError("the return ratio does not cross 0 dB in the sweep")
+            return 10 ** log_f, other[index] + share * (other[index + 1] - other[index])
+    return None
+
+
+def bode(ratio):
+    """Magnitude in dB and unwrapped phase in degrees."""
+    return 20 * np.log10(np.abs(ratio)), np.degrees(np.unwrap(np.angle(ratio)))
+
+
+def crossover(freq, ratio):
+    """Unity-gain frequency and phase margin."""
+    magnitude, phase = bode(ratio)
+    found = first_fall(freq, magnitude, 0.0, phase)
+    if found is None:
+        raise FitError("the return ratio does not cross 0 dB in the sweep")
+    return found[0], 180 + found[1]
 
 
 def gain_margin(freq, ratio):
     """Frequency where the phase first falls through -180 degrees and the gain margin there, in dB."""
-    magnitude = 20 * np.log10(np.abs(ratio))
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
-    for index in range(len(freq) - 1):
-        if phase[index] > -180 >= phase[index + 1]:
-            share = (phase[index] + 180) / (phase[index] - phase[index + 1])
-            log_f = math.log10(freq[index]) + share * math.log10(freq[index + 1] / freq[index])
-            return 10 ** log_f, -(magnitude[index] + share * (magnitude[index + 1] - magnitude[index]))
-    raise FitError("the phase of the return ratio does not reach -180 degrees in the sweep")
+    magnitude, phase = bode(ratio)
+    found = first_fall(freq, phase, -180.0, magnitude)
+    if found is None:
+        raise FitError("the phase of the return ratio does not reach -180 degrees in the sweep")
+    return found[0], -found[1]
 
 
 def describe(root):
