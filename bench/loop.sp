@@ -14,10 +14,11 @@ Cload vref 0 2p
 * The macro wired as at the top, with G split at the amplifier output
 Xqarray a eb 0 qarray
 Xbgres a b eb 0 bgres
-Xmirror g a b top probe pdb vdd 0 mirror
+Xmirror g a b top probe ib pdb vdd 0 mirror
 Xota b a go vbp pd pdb vdd 0 ota
+Xotabias vbp ib pdb 0 otabias
 Xladder top vref pd t0 t1 t2 t3 t4 vdd 0 ladder
-Xstartup a probe vbp pd pdb vdd 0 startup
+Xstartup a b g probe vbp pd pdb vdd 0 startup
 
 * Double injection, voltage in series and current into the mirror side
 Vinj g go dc 0 ac 1
@@ -43,7 +44,9 @@ if abs(vref_op - 0.6) < 0.05
   * return ratio and closed-loop impedance at G, for the pole and zero table (make poles)
   wrdata loop_gain.txt loop
   wrdata closed_g.txt ac2.v(g)
-  let return_sign = real(loop[0])/abs(real(loop[0]))
+  * Take the sign from the voltage injection alone. The gates on G draw no DC current, so the
+  * combined ratio at 10 Hz is set by nA leakage of the start-up sink on G and its sign means nothing.
+  let return_sign = real(tv[0])/abs(real(tv[0]))
   let dc_return_db = loop_db[0]
   print return_sign dc_return_db
   meas ac ugf_hz when loop_db=0

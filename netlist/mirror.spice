@@ -1,6 +1,6 @@
 * Current mirror
 .include sizes.spice
-.subckt mirror G A B TOP PROBE PDB VDD GND
+.subckt mirror G A B TOP PROBE IB PDB VDD GND
 
 * MA two units into node A
 XRA1 VDD sA1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
@@ -21,6 +21,10 @@ XMO TOP G sO VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir}
 * MPROBE one unit into the start-up replica
 XRP VDD sP GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
 XMP PROBE G sP VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+
+* MT one unit into the amplifier bias
+XRT VDD sT GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
+XMT IB G sT VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
 
 * Power-down pull-up of G
 XMPD G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only in PD, small to keep G light

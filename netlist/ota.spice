@@ -2,10 +2,8 @@
 .include sizes.spice
 .subckt ota INP INN G VBP PD PDB VDD GND
 
-* Bias from a resistor
+* Bias diode, fed by otabias
 XMP12 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb} l={l_pb} ad={0.29*w_pb} as={0.29*w_pb} pd={2*(w_pb+0.29)} ps={2*(w_pb+0.29)}
-XRB VBP NB GND sky130_fd_pr__res_high_po w={w_core} l={l_rb}
-XMSW NB PDB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, kept off G
 XMP11 S VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pt} l={l_pb} ad={0.29*w_pt} as={0.29*w_pt} pd={2*(w_pt+0.29)} ps={2*(w_pt+0.29)} $ a tail fed from G starves while G is high, and the loop then latches at zero current
@@ -23,7 +21,10 @@ XMN6 G X GND GND sky130_fd_pr__nfet_01v8 w={w_n6} l={l_nl} ad={0.29*w_n6} as={0.
 XMP7 G VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_p7} l={l_pb} ad={0.29*w_p7} as={0.29*w_p7} pd={2*(w_p7+0.29)} ps={2*(w_p7+0.29)}
 
 * Compensation
-XRZ G Z GND sky130_fd_pr__res_high_po w={w_core} l={l_rz} $ above 1/gm of MN6, zero in the left half-plane
+XRZ1 G z1 GND sky130_fd_pr__res_high_po_0p69 l={l_rz} $ four units above 1/gm of MN6, zero in the left half-plane
+XRZ2 z1 z2 GND sky130_fd_pr__res_high_po_0p69 l={l_rz}
+XRZ3 z2 z3 GND sky130_fd_pr__res_high_po_0p69 l={l_rz}
+XRZ4 z3 Z GND sky130_fd_pr__res_high_po_0p69 l={l_rz}
 XCC Z X sky130_fd_pr__cap_mim_m3_1 w={w_cc} l={w_cc}
 
 * Power-down switches

@@ -1,6 +1,6 @@
 * Start-up
 .include sizes.spice
-.subckt startup A PROBE VBP PD PDB VDD GND
+.subckt startup A B G PROBE VBP PD PDB VDD GND
 
 * PD inverter, long channel for low leakage
 XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,8 +12,14 @@ XRR2 r1 r2 GND sky130_fd_pr__res_high_po w={w_core} l={l_rep}
 XRR3 r2 r3 GND sky130_fd_pr__res_high_po w={w_core} l={l_rep}
 XRR4 r3 GND GND sky130_fd_pr__res_high_po w={w_core} l={l_rep}
 
-* Steering pair, node A against the replica
-XMC0 CT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb/4} l={l_pb} ad={0.29*w_pb/4} as={0.29*w_pb/4} pd={2*(w_pb/4+0.29)} ps={2*(w_pb/4+0.29)} $ a quarter of the bias branch
+* Comparison of node A with the probe replica
+XMC0 CT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb/2} l={l_pb} ad={0.29*w_pb/2} as={0.29*w_pb/2} pd={2*(w_pb/2+0.29)} ps={2*(w_pb/2+0.29)} $ half the bias branch
 XMC1 GND A CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 A PROBE CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice MC1, so equal inputs at ground still inject
+XMC2 K PROBE CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice MC1, so equal inputs at ground still sink
+
+* Kick on G and sink out of node B, both released as PROBE passes A
+XMK1 K K GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 B K GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pair current, read by the amplifier as a request for more current
+XMK3 G K GND GND sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 times the pair current, three times the second-stage pull-up at zero core current
+XMKK K PD GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends startup

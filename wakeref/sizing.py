@@ -20,10 +20,12 @@ UNIT_CURRENT = 2.28e-6
 PTAT_CURRENT = 2.097e-6
 R2_OVER_R1 = 11.04
 DEGENERATION = 0.25
-BIAS_CURRENT = 1.4e-6
-TAIL_CURRENT = 5.0e-6
-STAGE2_CURRENT = 3.5e-6
-GBW = 22e6
+BIAS_FLOOR = 0.3e-6
+BIAS_SHARE = 1.5e-6
+BIAS_CURRENT = BIAS_FLOOR + BIAS_SHARE
+TAIL_CURRENT = 6.4e-6
+STAGE2_CURRENT = 4.5e-6
+MILLER_CAP = 0.30e-12
 RZ_TIMES = 3.0
 REPLICA_SHARE = 0.8
 
@@ -35,6 +37,9 @@ LOAD_LENGTH = 4.0
 BIAS_LENGTH = 2.0
 RES_WIDTH = 1.0
 MIM_DENSITY = 2e-15
+RZ_WIDTH = 0.69
+RZ_UNITS = 4
+RB_WIDTH = 0.35
 
 
 def res_length(resistance, width=RES_WIDTH):
@@ -82,15 +87,20 @@ def sizes():
     put("w_pt", round(diode * TAIL_CURRENT / BIAS_CURRENT, 2), f"tail of {TAIL_CURRENT * 1e6:g} uA")
     put("w_p7", round(diode * STAGE2_CURRENT / BIAS_CURRENT, 2), f"second stage of {STAGE2_CURRENT * 1e6:g} uA")
     vsg = gmid.vgs_for(PFET_LVT, BIAS_LENGTH, 12.0)
-    put("l_rb", res_length((VDD - vsg) / BIAS_CURRENT), f"(VDD - {vsg:.3f} V)/{BIAS_CURRENT * 1e6:g} uA")
+    put("l_rb", res_length((VDD - vsg) / BIAS_FLOOR, RB_WIDTH), f"floor of (VDD - {vsg:.3f} V)/{BIAS_FLOOR * 1e6:g} uA")
+    sink = gmid.width_for(NFET, BIAS_LENGTH, UNIT_CURRENT, 15.0)
+    put("w_nb", round(sink, 2), f"gm/ID 15 at {UNIT_CURRENT * 1e6:g} uA from one mirror unit")
+    put("w_ns", round(sink * BIAS_SHARE / UNIT_CURRENT, 2), f"core share of {BIAS_SHARE * 1e6:g} uA, flat over corners where the floor falls at ss")
+    put("l_nb", BIAS_LENGTH, "bias mirror length")
 
     # Compensation
     pair = gmid.table(PFET_LVT, PAIR_LENGTH)
     gm_in = side * float(_at_density(pair, side / (PAIR_AREA / PAIR_LENGTH)))
-    cc = gm_in / (2 * math.pi * GBW)
-    put("w_cc", round(math.sqrt(cc / MIM_DENSITY), 2), f"Cc = {cc * 1e12:.2f} pF for {GBW / 1e6:g} MHz")
+    gbw = gm_in / (2 * math.pi * MILLER_CAP)
+    put("w_cc", round(math.sqrt(MILLER_CAP / MIM_DENSITY), 2), f"Cc = {MILLER_CAP * 1e12:.2f} pF, {gbw / 1e6:.0f} MHz")
     gm6 = STAGE2_CURRENT * 17.5
-    put("l_rz", res_length(RZ_TIMES / gm6), f"Rz = {RZ_TIMES:g}/gm6 = {RZ_TIMES / gm6 / 1e3:.1f} kohm, zero in the left half-plane")
+    rz = RZ_TIMES / gm6
+    put("l_rz", res_length(rz / RZ_UNITS, RZ_WIDTH), f"Rz = {RZ_TIMES:g}/gm6 = {rz / 1e3:.1f} kohm in {RZ_UNITS} units, zero in the left half-plane")
 
     # Start-up replica
     replica = REPLICA_SHARE * 2 * R2_OVER_R1 * r1 / 4
