@@ -1,6 +1,6 @@
 * Start-up
 .include sizes.spice
-.subckt startup A B G PROBE VBP PD PDB VDD GND
+.subckt startup A B G PROBE VBP IB PD PDB VDD GND
 
 * PD inverter, long channel for low leakage
 XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,5 +21,6 @@ XMC2 K PROBE CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XMK1 K K GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 B K GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pair current, read by the amplifier as a request for more current
 XMK3 G K GND GND sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 15 times the pair current, three times the second-stage pull-up at zero core current
+XMKB K IB GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleeds about 100 nA at full core current, so the pair's leakage past release leaves the sinks off
 XMKK K PD GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends startup

@@ -15,5 +15,5 @@ Xmirror G A B TOP PROBE IB PDB VDD GND mirror
 Xota B A G VBP PD PDB VDD GND ota
 Xotabias VBP IB PDB GND otabias
 Xladder TOP VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD GND ladder
-Xstartup A B G PROBE VBP PD PDB VDD GND startup
+Xstartup A B G PROBE VBP IB PD PDB VDD GND startup
 .ends wakeref
