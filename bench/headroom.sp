@@ -23,8 +23,12 @@ meas tran x_node find v(xdut.xota.x) at=39u
 meas tran g find v(xdut.g) at=39u
 meas tran stage2_vds find v(xdut.g) at=39u
 meas tran vref find v(vref) at=39u
+meas tran ib_node find v(xdut.ib) at=39u
+meas tran vbp find v(xdut.vbp) at=39u
+meas tran core_share_source find v(xdut.xmirror.st) at=39u
 let tail_vsd = vdd_node - s_node
 let pair_vsd = s_node - x_node
-print tail_vsd pair_vsd
+let core_share_vsd = core_share_source - ib_node
+print tail_vsd pair_vsd core_share_vsd
 .endc
 .end

@@ -1,20 +1,36 @@
 # Design notes
 
-These notes record the design failures met while the first cut was built, each with its cause and fix. The runs were transient runs of the whole macro at tt unless a corner is named.
+These notes record the design failures met while the macro was built, each with its cause and fix. The runs were transient runs of the whole macro at tt unless a corner is named.
 
 ## Start-up oscillated with a kick on G
 
 The first start-up pulled G to ground through an NMOS while a comparator saw node A above the probe voltage. The macro started, then fell into a relaxation oscillation of about 3 MHz between a large current and the dead zone. The kick released near 70 % of the final current, the amplifier then slewed G well past the operating point because its second stage was cut off, and the current dropped below the release point, so the kick fired again. A current-limited kick, a larger Miller capacitor and a degenerated input pair each left the oscillation in place. A small-signal look at the core showed why: below about 70 % of the final current, the difference of the impedances at nodes B and A has a right-half-plane zero near 1 MHz, because node A is then a high impedance, so the loop is not stable there.
 
-The fix replaces the kick by a steering pair. While the probe voltage is below node A, the pair sends its tail current into node A. In the dead zone that raises A by tens of millivolts, which the amplifier reads as a request for more current. Near the operating point the pair is off and its leakage moves A by nanovolts. Nothing switches at release, so the loop is never thrown far from its operating point. Wake-up from PD now settles in 3.9 to 5.0 us at the three corners.
+The first fix replaced the kick by a steering pair that sent its tail current into node A while the probe voltage was below A. It started cleanly, but a current source into A is not the NMOS pull-down kick of the specification, and the next note replaces it.
+
+## Start-up rebuilt as an NMOS kick
+
+The start-up is again an NMOS pull-down that the PMOS probe releases. A switch on G that the probe voltage turned off (an NMOS inverter on PROBE driving a 1/1 um pull-down) was tried first and repeated the old failure at ss: the switch released near 45 % of the final current, the amplifier drove G from 0.19 V to 0.97 V and back, and VREF hung between 0.33 V and 0.36 V for the whole 35 us run.
+
+The landed start-up keeps the comparison of node A with the probe replica and mirrors the pair's current into two NMOS sinks. One sinks 15 times the pair current from G, which breaks the zero-current state because it is three times the second-stage pull-up at zero core current. The other sinks twice the pair current from node B, which the amplifier reads as a request for more current while the pnps are still off. Both fade together as PROBE passes A, so the amplifier is already pulling G down when the kick goes, and nothing switches. Wake-up from PD settles in 4.5 to 6.5 us at the three corners, and in at most 6.8 us over 30 mismatch samples at ss and ff.
+
+## Start-up sinks leaked at the operating point
+
+At the operating point PROBE sits 280 mV above node A at ss, yet the pair still passed 4.6 nA into the sink diode, because the side of the pair that takes the tail is in moderate inversion. The sinks then drew 10 nA from node B and 99 nA from G. The 10 nA on node B is an input offset of about 0.4 mV, so VREF moved by 2.4 mV, and because the leakage follows the supply, DC supply rejection at ss fell from 62.8 dB to 51.5 dB. A long NMOS (0.42/8 um) on the bias line of the core share now bleeds the diode node. It draws up to about 100 nA at full core current, which holds the diode node below 5 mV and leaves the sinks at picoamperes, and it is off at zero core current, so the kick still starts from ground.
 
 ## Amplifier tail fed from G latched at zero current
 
-The plan fed the amplifier tail from a PMOS on G. When G rose, the tail current fell, the first stage could no longer hold its output up, the second stage turned off and its load pulled G to VDD. A 200 ns, 6 uA pull-down of G from the operating point was enough to latch the macro at zero current. The tail, the second-stage load and the start-up pair are now biased from a resistor through a pfet_01v8_lvt diode, so the amplifier works whatever the core current is. The lvt diode keeps the bias within 0.64 to 1.5 times its typical value over the corners, against 0.5 to 1.9 times with a regular diode.
+The plan fed the amplifier tail from a PMOS on G. When G rose, the tail current fell, the first stage could no longer hold its output up, the second stage turned off and its load pulled G to VDD. A 200 ns, 6 uA pull-down of G from the operating point was enough to latch the macro at zero current. The tail, the second-stage load and the start-up pair are now biased from a resistor through a pfet_01v8_lvt diode, so the amplifier works whatever the core current is. The lvt diode keeps the bias within 0.64 to 1.5 times its typical value over the corners, against 0.5 to 1.9 times with a regular diode. Most of the bias now comes from a core unit again (see the PSRR note), but the resistor floor keeps the amplifier running when G is high, and the start-up kicks whenever the core current is low.
 
 ## PSRR at 10 kHz
 
+The first paragraph records the first cut, and the two after it give the fix.
+
 With a 1.2 pF Miller capacitor the loop crossed at 0.9 MHz and PSRR at 10 kHz was 35.6 dB at tt. Without the loop a supply step moves VREF about twice as far (the mirror's VSG moves with VDD while the amplifier holds G), so PSRR at 10 kHz is the loop gain there less about 6 dB. The capacitor is now 0.30 pF and the bias diode is lvt, which raised the ss bias. The row is met with 0.2 dB to spare at ss (40.2 dB in the sign-off run of the README), which is the first margin to recover. Shorter mirror units and a larger Rz (next note) left it where it was: the row follows the amplifier's gain at 10 kHz, which is gm of the input pair over Cc, and the pair's tail current at ss is 3.2 uA against 4.9 uA at tt, because the bias resistor sees the lowest supply, the highest resistance and the highest VSG there. A 0.22 pF capacitor gained 1.1 dB at ss but cut the ff phase margin to 50 degrees.
+
+The bias is now a resistor floor of 0.3 uA plus 1.5 uA mirrored from one core unit (netlist `otabias.spice`). The core current moves only with the resistor corner, and its weak-inversion pair then has nearly the same gm at every corner, so the tail is 5.2 uA at ss, 6.6 uA at tt and 8.5 uA at ff, against 3.2 uA and 4.9 uA at ss and tt before. The floor keeps the amplifier running at zero core current, which the start-up needs.
+
+That alone gained 1 dB at ss. Splitting the supply between blocks showed why: at 10 kHz the ladder alone gave 45.7 dB at ss, as much as the loop-limited term of the mirror (44.2 dB). The ripple reaches the taps through the junctions of the PMOS switches on their VDD well and through the gates on the bit-line complements, which the inverters drive from VDD, into a tap resistance of up to 300 kohm. The tree carries no DC current, so the switches were narrowed from 3 um to 1 um, which moved the ladder's term to 54.9 dB. PSRR at 10 kHz is now 46.3 dB at ss, 48.2 dB at tt and 48.8 dB at ff on the schematic (`signoff sim signoff/wakeref.toml psrr`), with phase margin of 70.6 to 81.7 degrees and gain margin of at least 6.3 dB (`make poles`).
 
 ## Gain margin of the loop
 
