@@ -21,22 +21,25 @@ def top_subcircuit():
     return match[0]
 
 
-def setting(top=True):
+def setting(top=True, environ=None):
     """Header and netlist lines, from the sign-off tool where it runs this, else from the kit and the project.
 
     A plain deck includes the top netlist itself, so it asks for the kit's header alone (top=False).
+    environ stands in for os.environ, so that runs in threads of one process can differ.
     """
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
+    environ = os.environ if environ is None else environ
+    header, netlist = environ.get("SIGNOFF_HEADER"), environ.get("SIGNOFF_NETLIST")
+    folder = Path(environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench")
     folder.mkdir(parents=True, exist_ok=True)
     if header and netlist:
         cells = Path(netlist).read_text()
-        return f".include {header}\n{cells}\n{top_subcircuit()}\n", folder, float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("CORNER", "tt")
-    seed = os.environ.get("SEED") or None
-    temp = os.environ.get("TEMP") or None
-    vdd = float(os.environ.get("VDD") or kit.CORNERS[corner]["vdd"])
-    text = kit.header(corner, temp=temp, vdd=vdd, seed=int(seed) if seed else None)
+        return f".include {header}\n{cells}\n{top_subcircuit()}\n", folder, float(environ["SIGNOFF_VDD"])
+    corner = environ.get("CORNER", "tt")
+    seed = environ.get("SEED") or None
+    temp = environ.get("TEMP") or None
+    vdd = float(environ.get("VDD") or kit.CORNERS[corner]["vdd"])
+    text = kit.header(corner, temp=temp, vdd=vdd, seed=int(seed) if seed else None,
+                      res=environ.get("RES") or None, cap=environ.get("CAP") or None)
     return (f"{text}\n.include {TOP}\n" if top else f"{text}\n"), folder, vdd
 
 
@@ -47,9 +50,9 @@ def pins(code):
     return "\n".join(f"Rt{bit} t{bit} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(5))
 
 
-def power_up(code, name, temps=None):
+def power_up(code, name, temps=None, environ=None):
     """VREF after a 1 us supply ramp, at the trim code, at each temperature."""
-    head, folder, vdd = setting()
+    head, folder, vdd = setting(environ=environ)
     temps = temps or [None]
     lines = ["* Power-up at a trim code", head, f"Vdd vdd 0 pwl(0 0 1u {vdd})", "Rpd pd 0 1k", pins(code),
              "Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref", "Cload vref 0 2p", ".control", "set num_threads=1"]
@@ -83,16 +86,26 @@ def run_trim():
     print(f"error_mv = {trim.error_mv(vref):.4f}")
 
 
-def run_tc():
-    print("power-up at code 16, 27 C", file=sys.stderr)
-    v16 = power_up(trim.MID_CODE, "untrimmed", [27])[0]
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def measure_tc(environ=None, log=progress):
+    """Code set at 27 C, VREF at that code over the temperatures, and the box-method figure."""
+    log("power-up at code 16, 27 C")
+    v16 = power_up(trim.MID_CODE, "untrimmed", [27], environ)[0]
     code = trim.code_for(v16)
-    print(f"sweep at code {code}", file=sys.stderr)
-    volts = power_up(code, "sweep", list(TEMPERATURES))
+    log(f"sweep at code {code}")
+    volts = power_up(code, "sweep", list(TEMPERATURES), environ)
+    return code, volts, tcbox.tc_ppm(TEMPERATURES, volts)
+
+
+def run_tc():
+    code, volts, tc = measure_tc()
     for temp, volt in zip(TEMPERATURES, volts):
         print(f"vref_{temp}c = {volt:.6f}")
     print(f"code = {code}")
-    print(f"tc_ppm = {tcbox.tc_ppm(TEMPERATURES, volts):.3f}")
+    print(f"tc_ppm = {tc:.3f}")
 
 
 def run_whole():
@@ -128,15 +141,20 @@ def run_whole():
     print(f"error_mv = {trim.error_mv(final):.4f}")
 
 
-def run_deck(path):
-    """A plain bench deck with the kit's models of one corner, outside the sign-off tool."""
-    head, folder, vdd = setting(top=False)
+def plain_deck(path, environ=None):
+    """Output of a plain bench deck run with the kit's models of one corner, and the folder it ran in."""
+    head, folder, vdd = setting(top=False, environ=environ)
     source = Path(path).resolve()
     body = re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f".include {(source.parent / match[1]).resolve()}", source.read_text())
     title, rest = body.split("\n", 1)
     deck = folder / source.name
     deck.write_text(f"{title}\n{head}\n.param vdd={vdd}\n{rest}")
-    text = ngspice.run(deck, folder / f"{source.stem}.log")
+    return ngspice.run(deck, folder / f"{source.stem}.log"), folder
+
+
+def run_deck(path):
+    """A plain bench deck with the kit's models of one corner, outside the sign-off tool."""
+    text, _ = plain_deck(path)
     for name, number in ngspice.values(text).items():
         print(f"{name} = {number:.6g}")
 
@@ -153,7 +171,7 @@ def main(argv=None):
             run_deck(args.deck)
         else:
             {"trim": run_trim, "tc": run_tc, "whole": run_whole}[args.bench]()
-    except (trim.TrimError, ngspice.SimulationError, tcbox.TcError, RuntimeError) as error:
+    except (trim.TrimError, ngspice.SimulationError, tcbox.TcError, RuntimeError, ValueError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

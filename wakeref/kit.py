@@ -9,6 +9,7 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.62, "temp": 0, "res": "high", "cap": "high"},
     "ff": {"process": "ff", "vdd": 1.98, "temp": 110, "res": "low", "cap": "low"},
 }
+PASSIVES = ("nom", "low", "high")
 
 
 def library():
@@ -37,6 +38,14 @@ def _section(path, name):
 
 def models(process, res="nom", cap="nom", mismatch=False):
     """Model cards of one corner, with the passive corner swapped in."""
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise ValueError(f"unknown {kind} corner {value!r}; the choices are {', '.join(PASSIVES)}")
+
+    # The kit's rescap files pair typical resistors only with typical capacitors
+    if (res == "nom") != (cap == "nom"):
+        raise ValueError(f"res {res} with cap {cap}: the kit has no section that mixes nom with low or high")
+
     text = "\n".join(_section(library(), process + ("_mm" if mismatch else "")))
     if res != "nom":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
@@ -44,12 +53,17 @@ def models(process, res="nom", cap="nom", mismatch=False):
     return text + "\n"
 
 
-def header(corner="tt", temp=None, vdd=None, seed=None):
-    """Models, temperature and supply of a named corner; a seed draws one mismatch sample."""
+def header(corner="tt", temp=None, vdd=None, seed=None, res=None, cap=None):
+    """Models, temperature and supply of a named corner; a seed draws one mismatch sample.
+
+    res and cap replace the named corner's own resistor and capacitor corners.
+    """
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
     point = CORNERS[corner]
     temp = point["temp"] if temp is None else temp
     vdd = point["vdd"] if vdd is None else vdd
-    text = models(point["process"], point["res"], point["cap"], seed is not None)
+    res = point["res"] if res is None else res
+    cap = point["cap"] if cap is None else cap
+    text = models(point["process"], res, cap, seed is not None)
     return text + f".option seed={seed or 1}\n.temp {temp}\n.param vdd={vdd}\n"
