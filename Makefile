@@ -8,7 +8,7 @@ SEED ?=
 BENCH ?= wake
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder sim trim wake codes poles test signoff clean
+.PHONY: all size ladder sim trim wake codes poles crossings test signoff clean
 
 all: size
 
@@ -38,6 +38,10 @@ codes:
 # Loop figures and the closed-loop poles and zeros at the three corners
 poles:
 	$(PYTHON) -m wakeref.loopfit tt ss ff
+
+# Short benches at the crossings of process, passives, temperature and supply, two runs at a time
+crossings:
+	$(PYTHON) -m wakeref.crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
