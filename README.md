@@ -80,6 +80,7 @@ make size && python3 -m pytest -q tests && signoff run signoff/wakeref.toml
 | `make wake CORNER=ff TEMP=110` | power-down and wake-up |
 | `make codes CORNER=ss` | the ladder code sweep (step linearity) |
 | `make poles` | loop figures, gain margin and the closed-loop poles and zeros at tt, ss and ff |
+| `make crossings` | TC, PSRR, loop figures, wake-up and supply current at tt and at five crossings of process, passives, temperature and supply, as one table |
 | `make test` | the unit tests of the trim procedure and the measurements |
 
 `make layout`, `make model` and `make datasheet` are not built yet.
