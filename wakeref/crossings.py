@@ -181,9 +181,11 @@ def main(argv=None):
     chosen = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
     benches, columns = tuple(BENCHES), COLUMNS
     if args.ends:
-        chosen = [Crossing(f"{crossing.process}_{crossing.passives}_rc_{temp}c_{vdd:g}v", crossing.process,
-                           crossing.passives, temp, vdd)
-                  for crossing in chosen for temp in TEMPS for vdd in SUPPLIES]
+        # Drop repeats, as two crossings can share their process and passives
+        chosen = list(dict.fromkeys(
+            Crossing(f"{crossing.process}_{crossing.passives}_rc_{temp}c_{vdd:g}v", crossing.process,
+                     crossing.passives, temp, vdd)
+            for crossing in chosen for temp in TEMPS for vdd in SUPPLIES))
         benches = tuple(name for name in BENCHES if name != "tc")
         columns = tuple(column for column in COLUMNS if column[0] != "tc_ppm")
 
