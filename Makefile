@@ -8,7 +8,7 @@ SEED ?=
 BENCH ?= wake
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder sim trim wake codes poles test signoff clean
+.PHONY: all size ladder gds layout sim trim wake codes poles test signoff clean
 
 all: size
 
@@ -18,6 +18,13 @@ size: ladder
 
 ladder:
 	$(PYTHON) netlist/gen_ladder.py
+
+# Core layout from the device generators, then DRC, LVS and extraction
+gds:
+	$(PYTHON) layout/core.py
+
+layout: gds
+	signoff run signoff/core.toml --only drc,lvs,pex
 
 # One bench at one corner, through the sign-off tool's model loading
 sim:

@@ -32,7 +32,4 @@ XQD14 GND GND GND sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD15 GND GND GND sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 GND GND GND sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Emitter wire loads, 60 um across the array
-CwireEA EA GND 6f
-CwireEB EB GND 6f
 .ends qarray

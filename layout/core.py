@@ -1,0 +1,365 @@
+"""Core layout: qarray and ota"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build/layout"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+LAYER = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
+ORDER = ["li", "met1", "met2", "met3", "met4"]
+# cut layer above each metal: size, spacing, pad below, pad above
+CUT = {"li": (44, 0.17, 0.19, 0.0, 0.06), "met1": (44, 0.15, 0.17, 0.09, 0.09),
+       "met2": (44, 0.2, 0.2, 0.09, 0.15), "met3": (44, 0.2, 0.2, 0.15, 0.1)}
+WIDTH = {"li": 0.3, "met1": 0.3, "met2": 0.33, "met3": 0.4, "met4": 0.4}
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1, datatype=20):
+    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=LAYER[layer], datatype=datatype))
+
+
+def wire(cell, layer, x0, y0, x1, y1, width=None):
+    half = (width or WIDTH[layer]) / 2
+    rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def via(cell, x, y, lower, upper, count=1):
+    """Stack of count x count cuts on each level from lower up to upper, with their pads."""
+    x, y = snap(x), snap(y)
+    for level in range(ORDER.index(lower), ORDER.index(upper)):
+        bottom, top = ORDER[level], ORDER[level + 1]
+        datatype, size, space, below, above = CUT[bottom]
+        span = size + (count - 1) * (size + space)
+        for i in range(count):
+            for j in range(count):
+                cx = x - span / 2 + i * (size + space)
+                cy = y - span / 2 + j * (size + space)
+                rect(cell, bottom, cx, cy, cx + size, cy + size, datatype)
+        if below:
+            rect(cell, bottom, x - span / 2 - below, y - span / 2 - below, x + span / 2 + below, y + span / 2 + below)
+        rect(cell, top, x - span / 2 - above, y - span / 2 - above, x + span / 2 + above, y + span / 2 + above)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LAYER[layer], texttype=5))
+
+
+def sizes():
+    values = {}
+    for line in (ROOT / "netlist/sizes.spice").read_text().splitlines():
+        match = re.match(r"\.param (\w+)=([-+.\deE]+)", line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def generate(devices):
+    """Draw each device with Magic's generator, one GDS each, and return the device cells by name."""
+    lines = ["proc make {type name changes} {",
+             "  set p [sky130::${type}_defaults]",
+             "  foreach {k v} $changes { dict set p $k $v }",
+             "  load $name",
+             "  box values 0 0 0 0",
+             "  magic::gencell sky130::$type dev {*}$p",
+             "  gds write $name.gds",
+             "}"]
+    for name, (kind, params) in devices.items():
+        changes = " ".join(f"{key} {round(value, 3)}" for key, value in params.items())
+        lines.append(f"make sky130_fd_pr__{kind} {name} {{{changes}}}")
+    lines.append("quit -noprompt")
+    (OUT / "devices.tcl").write_text("\n".join(lines) + "\n")
+    rc = KIT / "libs.tech/magic/sky130A.magicrc"
+    with open(OUT / "devices.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "devices.tcl"],
+                       cwd=OUT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    cells = {}
+    for name in devices:
+        top = [cell for cell in gdstk.read_gds(str(OUT / f"{name}.gds")).cells if cell.name == name][0]
+        cells[name] = top.references[0].cell
+    return cells
+
+
+class Placed:
+    """A generated device placed at a point, with its first-metal pins in the parent's coordinates."""
+
+    def __init__(self, parent, cell, x, y):
+        parent.add(gdstk.Reference(cell, (x, y)))
+        self.cell, self.x, self.y = cell, x, y
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.box = (x + x0, y + y0, x + x1, y + y1)
+        self.tall, self.top, self.bottom = [], [], []
+        for polygon in cell.polygons:
+            if polygon.layer != LAYER["met1"] or polygon.datatype != 20:
+                continue
+            (a, b), (c, d) = polygon.bounding_box()
+            shape = (x + a, y + b, x + c, y + d)
+            if d - b > c - a:
+                self.tall.append(shape)
+            else:
+                (self.top if b > 0 else self.bottom).append(shape)
+        self.tall.sort()
+        self.top.sort()
+        self.bottom.sort()
+
+    @property
+    def rings(self):
+        return [(self.tall[0][0] + self.tall[0][2]) / 2, (self.tall[-1][0] + self.tall[-1][2]) / 2]
+
+    @property
+    def strips(self):
+        return [(shape[0] + shape[2]) / 2 for shape in self.tall[1:-1]]
+
+    def short_top(self, parent):
+        """Tie the gate to every diffusion strip at the top, for a dummy."""
+        strips = self.tall[1:-1]
+        rect(parent, "met1", strips[0][0], strips[0][3] - 0.3, strips[-1][2], self.top[0][3])
+
+    def diode(self, parent, strip, bars):
+        """Tie one diffusion strip to the nearest gate bar."""
+        shape = self.tall[1 + strip]
+        bar = min(bars, key=lambda bar: abs((bar[0] + bar[2]) / 2 - (shape[0] + shape[2]) / 2))
+        if bar[1] > self.y:
+            rect(parent, "met1", min(shape[0], bar[2] - 0.3), shape[3] - 0.3, max(shape[2], bar[0] + 0.3), bar[3])
+        else:
+            rect(parent, "met1", min(shape[0], bar[2] - 0.3), bar[1], max(shape[2], bar[0] + 0.3), shape[1] + 0.3)
+
+
+def strap(cell, y, xs, extra=()):
+    """Second-metal bar at height y, with a first-metal via at each x."""
+    wire(cell, "met2", min([*xs, *extra]), y, max([*xs, *extra]), y)
+    for x in xs:
+        via(cell, x, y, "met1", "met2")
+
+
+def gates(cell, bars, y, extra=()):
+    """First-metal stubs from gate bars to a line at height y, and the line."""
+    centres = [(bar[0] + bar[2]) / 2 for bar in bars]
+    for centre, bar in zip(centres, bars):
+        wire(cell, "met1", centre, (bar[1] + bar[3]) / 2, centre, y)
+    wire(cell, "met1", min([*centres, *extra]), y, max([*centres, *extra]), y)
+
+
+def ota(size):
+    ring = {"guard": 1, "viagl": 100, "viagr": 100}
+    lvt = "pfet_01v8_lvt"
+    devices = {
+        "pair": (lvt, dict(w=size["w_in"] / 4, l=size["l_in"], nf=2, **ring)),
+        "load": ("nfet_01v8", dict(w=size["w_nl"] / 2, l=size["l_nl"], nf=1, **ring)),
+        "mn6": ("nfet_01v8", dict(w=size["w_n6"] / 2, l=size["l_nl"], nf=2, **ring)),
+        "mp12": (lvt, dict(w=size["w_pb"], l=size["l_pb"], nf=1, **ring)),
+        "mp11": (lvt, dict(w=size["w_pt"] / 2, l=size["l_pb"], nf=2, **ring)),
+        "mp7": (lvt, dict(w=size["w_p7"] / 2, l=size["l_pb"], nf=2, **ring)),
+        "mpd2": ("pfet_01v8", dict(w=1, l=0.5, nf=1, botc=0, **ring)),
+        "mnd1": ("nfet_01v8", dict(w=1, l=0.5, nf=1, topc=0, **ring)),
+        "rz": ("res_high_po_0p69", dict(l=size["l_rz"], nx=4)),
+        "cc": ("cap_mim_m3_1", dict(w=size["w_cc"], l=size["w_cc"])),
+    }
+    cells = generate(devices)
+    cell = gdstk.Cell("ota")
+
+    def half_height(name):
+        (_, y0), (_, y1) = cells[name].bounding_box()
+        return (y1 - y0) / 2
+
+    def ring_pitch(name):
+        probe = gdstk.Cell("probe")
+        return -2 * Placed(probe, cells[name], 0, 0).rings[0]
+
+    # rows from the bottom: NMOS, input pair, PMOS bias, with routing channels between
+    y_nmos = 0.0
+    c_d1 = y_nmos + half_height("mn6") + 0.8
+    c_x = c_d1 + 1.2
+    c_inp = c_x + 1.2
+    y_pair = c_inp + 0.8 + half_height("pair")
+    c_inn = y_pair + half_height("pair") + 0.8
+    c_vbp = c_inn + 1.2
+    y_bias = c_vbp + 0.8 + half_height("mp11")
+
+    # input pair: dummy, A B B A, dummy, in one well on S
+    pitch = ring_pitch("pair")
+    pair = [Placed(cell, cells["pair"], 3.5 + k * pitch, y_pair) for k in range(6)]
+    mp1, mp2 = [pair[1], pair[4]], [pair[2], pair[3]]
+    for dummy in (pair[0], pair[5]):
+        dummy.short_top(cell)
+    s_net = [x for unit in pair for x in unit.rings] + [x for unit in pair[1:5] for x in unit.strips[::2]]
+    s_net += pair[0].strips + pair[5].strips
+    strap(cell, y_pair - 4, sorted(set(s_net)))
+    strap(cell, y_pair, [unit.strips[1] for unit in mp1])
+    strap(cell, y_pair + 4, [unit.strips[1] for unit in mp2])
+    gates(cell, [bar for unit in mp1 for bar in unit.top], c_inn)
+    gates(cell, [bar for unit in mp2 for bar in unit.bottom], c_inp)
+    label(cell, "met1", "INN", mp1[0].x, c_inn)
+    label(cell, "met1", "INP", mp2[0].x, c_inp)
+
+    # NMOS mirror load: dummy, A B B A, dummy; A is the diode MN3
+    pitch = ring_pitch("load")
+    load = [Placed(cell, cells["load"], 3.5 + k * pitch, y_nmos) for k in range(6)]
+    mn3, mn4 = [load[1], load[4]], [load[2], load[3]]
+    for dummy in (load[0], load[5]):
+        dummy.short_top(cell)
+    for unit in mn3:
+        unit.diode(cell, 1, unit.top)
+    mn6 = Placed(cell, cells["mn6"], load[5].box[2] + 2.5 - cells["mn6"].bounding_box()[0][0], y_nmos)
+    mnd1 = Placed(cell, cells["mnd1"], mn6.box[2] + 0.6 - cells["mnd1"].bounding_box()[0][0], y_nmos)
+
+    # GND bar through the NMOS row, ending at the source of MND1
+    gnd = [x for unit in load for x in unit.rings] + [unit.strips[0] for unit in mn3 + mn4]
+    gnd += load[0].strips + load[5].strips + mn6.rings + mn6.strips[::2] + [mnd1.rings[0], mnd1.strips[0]]
+    strap(cell, y_nmos, sorted(set(gnd)))
+    label(cell, "met2", "GND", load[0].rings[0], y_nmos)
+
+    # D1: mirror gates, up to the pair's drains of MP1
+    gates(cell, [bar for unit in mn3 + mn4 for bar in unit.top], c_d1, extra=[mp1[0].strips[1]])
+    wire(cell, "met3", mp1[0].strips[1], c_d1, mp1[0].strips[1], y_pair)
+    via(cell, mp1[0].strips[1], c_d1, "met1", "met3")
+    via(cell, mp1[0].strips[1], y_pair, "met2", "met3")
+
+    # X: drains of MP2 and MN4, gate of MN6, drain of MND1, bottom plate of Cc
+    riser = (load[5].box[2] + mn6.box[0]) / 2
+    strap(cell, y_nmos + 1.5, [unit.strips[1] for unit in mn4], extra=[riser])
+    wire(cell, "met2", riser, y_nmos + 1.5, riser, c_x)
+    x_top = mp2[0].strips[1]
+    wire(cell, "met3", x_top, c_x, x_top, y_pair + 4)
+    via(cell, x_top, y_pair + 4, "met2", "met3")
+    via(cell, x_top, c_x, "met2", "met3")
+    gates(cell, mn6.top, c_x)
+    via(cell, (mn6.top[0][0] + mn6.top[0][2]) / 2, c_x, "met1", "met2")
+    drain = mnd1.tall[2]
+    rect(cell, "met1", drain[0], drain[3] - 0.3, drain[2], c_x)
+    via(cell, mnd1.strips[1], c_x, "met1", "met2")
+
+    # PD gate of MND1
+    bar = mnd1.bottom[0]
+    wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
+    label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
+
+    # PMOS bias row: MP12 diode, MP11 tail over the pair, MP7 over MN6, MPD2
+    mp12 = Placed(cell, cells["mp12"], pair[0].x, y_bias)
+    mp11 = Placed(cell, cells["mp11"], pair[3].strips[1] + 2.0, y_bias)
+    mp7 = Placed(cell, cells["mp7"], mn6.x, y_bias)
+    mpd2 = Placed(cell, cells["mpd2"], mp7.box[2] + 1.6 - cells["mpd2"].bounding_box()[0][0], y_bias)
+    mp12.diode(cell, 1, mp12.bottom)
+    vdd = mp12.rings + mp11.rings + mp7.rings + [mp12.strips[0], mpd2.rings[0], mpd2.strips[0]]
+    vdd += mp11.strips[::2] + mp7.strips[::2]
+    strap(cell, y_bias, sorted(set(vdd)))
+    label(cell, "met2", "VDD", mp12.rings[0], y_bias)
+
+    # VBP: bias gates and the drain of MPD2
+    drain = mpd2.tall[2]
+    gates(cell, mp12.bottom + mp11.bottom + mp7.bottom, c_vbp, extra=[mpd2.strips[1]])
+    rect(cell, "met1", drain[0], c_vbp, drain[2], drain[1] + 0.3)
+    label(cell, "met1", "VBP", mp12.x, c_vbp)
+    bar = mpd2.top[0]
+    wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
+    label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
+
+    # S: tail drain down to the pair's sources
+    x_s = mp11.strips[1]
+    via(cell, x_s, y_bias + 3, "met1", "met3")
+    wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias + 3)
+    via(cell, x_s, y_pair - 4, "met2", "met3")
+
+    # G: drains of MP7 and MN6, to Rz
+    x_g = mn6.strips[1]
+    via(cell, x_g, y_nmos + 2, "met1", "met3")
+    via(cell, x_g, y_bias + 2, "met1", "met3")
+    wire(cell, "met3", x_g, y_nmos + 2, x_g, y_bias + 2)
+    label(cell, "met3", "G", x_g, y_pair)
+
+    # Rz: four units in series, G at the first top end, Z at the last
+    rz_cell = cells["rz"]
+    rz = Placed(cell, rz_cell, mpd2.box[2] + 4.0, y_pair)
+    pads = sorted(rz.tall + rz.top + rz.bottom)
+    tops = sorted([pad for pad in pads if pad[1] > rz.y])
+    bottoms = sorted([pad for pad in pads if pad[1] < rz.y])
+    for first, second in [(bottoms[0], bottoms[1]), (tops[1], tops[2]), (bottoms[2], bottoms[3])]:
+        rect(cell, "met1", first[0], first[1], second[2], first[3])
+    g_pad = ((tops[0][0] + tops[0][2]) / 2, (tops[0][1] + tops[0][3]) / 2)
+    z_pad = ((tops[3][0] + tops[3][2]) / 2, (tops[3][1] + tops[3][3]) / 2)
+    via(cell, *g_pad, "met1", "met3")
+    wire(cell, "met3", x_g, g_pad[1], g_pad[0], g_pad[1])
+    via(cell, *z_pad, "met1", "met4")
+
+    # Cc: top plate to Z, bottom plate to X
+    (cx0, cy0), (cx1, cy1) = cells["cc"].bounding_box()
+    cc = Placed(cell, cells["cc"], rz.box[2] + 1.5 - cx0, c_x - cy1 + 2.0)
+    plates = sorted([p for p in cells["cc"].polygons if p.layer == LAYER["met4"]], key=lambda p: -p.area())
+    (px0, py0), (px1, py1) = plates[0].bounding_box()
+    wire(cell, "met4", z_pad[0], z_pad[1], z_pad[0], cc.y + py1 - 1.0)
+    wire(cell, "met4", z_pad[0], cc.y + py1 - 1.0, cc.x + px0 + 1.0, cc.y + py1 - 1.0)
+    x_bottom = cc.x + cx1 - 0.4
+    wire(cell, "met2", x_top, c_x, x_bottom, c_x)
+    via(cell, x_bottom, c_x, "met2", "met3")
+    return cell
+
+
+# pnp array
+PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+PITCH = 6.44
+CENTRE = 3.35
+
+
+def qarray():
+    kit = gdstk.read_rawcells(str(KIT / "libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"))
+    cell = gdstk.Cell("qarray")
+    size = 4 * PITCH + 6.7
+
+    # place the 5x5 units, Q1 in the centre and Q2 around it
+    for row in range(5):
+        for column in range(5):
+            x, y = column * PITCH, row * PITCH
+            cell.add(gdstk.Reference(kit[PNP], (x, y)))
+            inner = 1 <= row <= 3 and 1 <= column <= 3
+            # base to collector ring, and a dummy emitter to its base
+            rect(cell, "li", x + 0.5, y + 3.2, x + (1.1 if inner else 1.75), y + 3.5)
+            if inner and (row, column) != (2, 2):
+                via(cell, x + CENTRE, y + CENTRE, "met1", "met2", 2)
+
+    # EB ring over the eight Q2 emitters, out to the right edge
+    low, high = PITCH + CENTRE, 3 * PITCH + CENTRE
+    for x0, y0, x1, y1 in [(low, low, high, low), (low, high, high, high), (low, low, low, high), (high, low, high, high)]:
+        wire(cell, "met2", x0, y0, x1, y1, 1.0)
+    wire(cell, "met2", high, 2 * PITCH + CENTRE, size, 2 * PITCH + CENTRE, 1.0)
+    label(cell, "met2", "EB", size - 0.5, 2 * PITCH + CENTRE)
+
+    # EA from the centre out to the left edge on met3
+    middle = 2 * PITCH + CENTRE
+    via(cell, middle, middle, "met1", "met3", 2)
+    wire(cell, "met3", 0, middle, middle, middle, 1.0)
+    label(cell, "met3", "EA", 0.5, middle)
+
+    # GND strap on the bottom collector ring
+    rect(cell, "met1", 0.2, 0.19, size - 0.2, 0.56)
+    for k in range(int((size - 1.0) / 0.5)):
+        x = 0.5 + k * 0.5
+        cell.add(gdstk.rectangle((x, 0.29), (x + 0.17, 0.46), layer=LAYER["li"], datatype=44))
+    label(cell, "met1", "GND", 1.0, 0.375)
+    return cell
+
+
+def write(cell, name):
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(str(OUT / f"{name}.gds"))
+    print("wrote", OUT / f"{name}.gds")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    write(qarray(), "qarray")
+    write(ota(sizes()), "ota")
+
+
+if __name__ == "__main__":
+    main()
