@@ -304,10 +304,13 @@ def ota(size):
     return cell
 
 
-# pnp array
+# pnp array, units by (row, column)
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+# The 6.7 um units overlap so that their collector rings merge, and 6.44 um keeps the base wells 1.27 um apart.
 PITCH = 6.44
 CENTRE = 3.35
+Q1 = (2, 2)
+Q2 = [(1, 1), (1, 2), (1, 3), (2, 1), (2, 3), (3, 1), (3, 2), (3, 3)]
 
 
 def qarray():
@@ -320,10 +323,10 @@ def qarray():
         for column in range(5):
             x, y = column * PITCH, row * PITCH
             cell.add(gdstk.Reference(kit[PNP], (x, y)))
-            inner = 1 <= row <= 3 and 1 <= column <= 3
-            # base to collector ring, and a dummy emitter to its base
-            rect(cell, "li", x + 0.5, y + 3.2, x + (1.1 if inner else 1.75), y + 3.5)
-            if inner and (row, column) != (2, 2):
+            used = (row, column) == Q1 or (row, column) in Q2
+            # base to collector ring, and a dummy's emitter to its base
+            rect(cell, "li", x + 0.5, y + 3.2, x + (1.1 if used else 1.75), y + 3.5)
+            if (row, column) in Q2:
                 via(cell, x + CENTRE, y + CENTRE, "met1", "met2", 2)
 
     # EB ring over the eight Q2 emitters, out to the right edge
@@ -333,8 +336,8 @@ def qarray():
     wire(cell, "met2", high, 2 * PITCH + CENTRE, size, 2 * PITCH + CENTRE, 1.0)
     label(cell, "met2", "EB", size - 0.5, 2 * PITCH + CENTRE)
 
-    # EA from the centre out to the left edge on met3
-    middle = 2 * PITCH + CENTRE
+    # EA from Q1 out to the left edge on met3
+    middle = Q1[0] * PITCH + CENTRE
     via(cell, middle, middle, "met1", "met3", 2)
     wire(cell, "met3", 0, middle, middle, middle, 1.0)
     label(cell, "met3", "EA", 0.5, middle)
