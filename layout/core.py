@@ -13,9 +13,9 @@ KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 LAYER = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
 ORDER = ["li", "met1", "met2", "met3", "met4"]
-# cut layer above each metal: size, spacing, pad below, pad above
-CUT = {"li": (44, 0.17, 0.19, 0.0, 0.06), "met1": (44, 0.15, 0.17, 0.09, 0.09),
-       "met2": (44, 0.2, 0.2, 0.09, 0.15), "met3": (44, 0.2, 0.2, 0.15, 0.1)}
+# cut above each layer (datatype 44): size, spacing, pad below, pad above
+CUT = {"li": (0.17, 0.19, 0.0, 0.06), "met1": (0.15, 0.17, 0.09, 0.09),
+       "met2": (0.2, 0.2, 0.09, 0.15), "met3": (0.2, 0.2, 0.15, 0.1)}
 WIDTH = {"li": 0.3, "met1": 0.3, "met2": 0.33, "met3": 0.4, "met4": 0.4}
 GRID = 0.005
 
@@ -39,13 +39,13 @@ def via(cell, x, y, lower, upper, count=1):
     x, y = snap(x), snap(y)
     for level in range(ORDER.index(lower), ORDER.index(upper)):
         bottom, top = ORDER[level], ORDER[level + 1]
-        datatype, size, space, below, above = CUT[bottom]
+        size, space, below, above = CUT[bottom]
         span = size + (count - 1) * (size + space)
         for i in range(count):
             for j in range(count):
                 cx = x - span / 2 + i * (size + space)
                 cy = y - span / 2 + j * (size + space)
-                rect(cell, bottom, cx, cy, cx + size, cy + size, datatype)
+                rect(cell, bottom, cx, cy, cx + size, cy + size, 44)
         if below:
             rect(cell, bottom, x - span / 2 - below, y - span / 2 - below, x + span / 2 + below, y + span / 2 + below)
         rect(cell, top, x - span / 2 - above, y - span / 2 - above, x + span / 2 + above, y + span / 2 + above)
@@ -78,6 +78,7 @@ def generate(devices):
         changes = " ".join(f"{key} {round(value, 3)}" for key, value in params.items())
         lines.append(f"make sky130_fd_pr__{kind} {name} {{{changes}}}")
     lines.append("quit -noprompt")
+    print(f"generating {len(devices)} devices with Magic")
     (OUT / "devices.tcl").write_text("\n".join(lines) + "\n")
     rc = KIT / "libs.tech/magic/sky130A.magicrc"
     with open(OUT / "devices.log", "w") as log:
@@ -150,22 +151,24 @@ def gates(cell, bars, y, extra=()):
     wire(cell, "met1", min([*centres, *extra]), y, max([*centres, *extra]), y)
 
 
-def ota(size):
+def ota(param):
     ring = {"guard": 1, "viagl": 100, "viagr": 100}
     lvt = "pfet_01v8_lvt"
     devices = {
-        "pair": (lvt, dict(w=size["w_in"] / 4, l=size["l_in"], nf=2, **ring)),
-        "load": ("nfet_01v8", dict(w=size["w_nl"] / 2, l=size["l_nl"], nf=1, **ring)),
-        "mn6": ("nfet_01v8", dict(w=size["w_n6"] / 2, l=size["l_nl"], nf=2, **ring)),
-        "mp12": (lvt, dict(w=size["w_pb"], l=size["l_pb"], nf=1, **ring)),
-        "mp11": (lvt, dict(w=size["w_pt"] / 2, l=size["l_pb"], nf=2, **ring)),
-        "mp7": (lvt, dict(w=size["w_p7"] / 2, l=size["l_pb"], nf=2, **ring)),
+        "pair": (lvt, dict(w=param["w_in"] / 4, l=param["l_in"], nf=2, **ring)),
+        "load": ("nfet_01v8", dict(w=param["w_nl"] / 2, l=param["l_nl"], nf=1, **ring)),
+        "mn6": ("nfet_01v8", dict(w=param["w_n6"] / 2, l=param["l_nl"], nf=2, **ring)),
+        "mp12": (lvt, dict(w=param["w_pb"], l=param["l_pb"], nf=1, **ring)),
+        "mp11": (lvt, dict(w=param["w_pt"] / 2, l=param["l_pb"], nf=2, **ring)),
+        "mp7": (lvt, dict(w=param["w_p7"] / 2, l=param["l_pb"], nf=2, **ring)),
+        # The switches have one gate contact each, so that a drain can leave on met1 past the gate.
         "mpd2": ("pfet_01v8", dict(w=1, l=0.5, nf=1, botc=0, **ring)),
         "mnd1": ("nfet_01v8", dict(w=1, l=0.5, nf=1, topc=0, **ring)),
-        "rz": ("res_high_po_0p69", dict(l=size["l_rz"], nx=4)),
-        "cc": ("cap_mim_m3_1", dict(w=size["w_cc"], l=size["w_cc"])),
+        "rz": ("res_high_po_0p69", dict(l=param["l_rz"], nx=4)),
+        "cc": ("cap_mim_m3_1", dict(w=param["w_cc"], l=param["w_cc"])),
     }
     cells = generate(devices)
+    print("placing and wiring ota")
     cell = gdstk.Cell("ota")
 
     def half_height(name):
@@ -176,7 +179,7 @@ def ota(size):
         probe = gdstk.Cell("probe")
         return -2 * Placed(probe, cells[name], 0, 0).rings[0]
 
-    # rows from the bottom: NMOS, input pair, PMOS bias, with routing channels between
+    # Stack the rows: NMOS, input pair, PMOS bias, with channels between
     y_nmos = 0.0
     c_d1 = y_nmos + half_height("mn6") + 0.8
     c_x = c_d1 + 1.2
@@ -186,7 +189,7 @@ def ota(size):
     c_vbp = c_inn + 1.2
     y_bias = c_vbp + 0.8 + half_height("mp11")
 
-    # input pair: dummy, A B B A, dummy, in one well on S
+    # Place the input pair as D A B B A D, in one well on S
     pitch = ring_pitch("pair")
     pair = [Placed(cell, cells["pair"], 3.5 + k * pitch, y_pair) for k in range(6)]
     mp1, mp2 = [pair[1], pair[4]], [pair[2], pair[3]]
@@ -202,7 +205,7 @@ def ota(size):
     label(cell, "met1", "INN", mp1[0].x, c_inn)
     label(cell, "met1", "INP", mp2[0].x, c_inp)
 
-    # NMOS mirror load: dummy, A B B A, dummy; A is the diode MN3
+    # Place the mirror load as D A B B A D, A being the diode MN3
     pitch = ring_pitch("load")
     load = [Placed(cell, cells["load"], 3.5 + k * pitch, y_nmos) for k in range(6)]
     mn3, mn4 = [load[1], load[4]], [load[2], load[3]]
@@ -213,41 +216,42 @@ def ota(size):
     mn6 = Placed(cell, cells["mn6"], load[5].box[2] + 2.5 - cells["mn6"].bounding_box()[0][0], y_nmos)
     mnd1 = Placed(cell, cells["mnd1"], mn6.box[2] + 0.6 - cells["mnd1"].bounding_box()[0][0], y_nmos)
 
-    # GND bar through the NMOS row, ending at the source of MND1
+    # Run GND through the NMOS row to the source of MND1
     gnd = [x for unit in load for x in unit.rings] + [unit.strips[0] for unit in mn3 + mn4]
     gnd += load[0].strips + load[5].strips + mn6.rings + mn6.strips[::2] + [mnd1.rings[0], mnd1.strips[0]]
     strap(cell, y_nmos, sorted(set(gnd)))
     label(cell, "met2", "GND", load[0].rings[0], y_nmos)
 
-    # D1: mirror gates, up to the pair's drains of MP1
+    # Join D1 from the mirror gates to MP1
     gates(cell, [bar for unit in mn3 + mn4 for bar in unit.top], c_d1, extra=[mp1[0].strips[1]])
     wire(cell, "met3", mp1[0].strips[1], c_d1, mp1[0].strips[1], y_pair)
     via(cell, mp1[0].strips[1], c_d1, "met1", "met3")
     via(cell, mp1[0].strips[1], y_pair, "met2", "met3")
 
-    # X: drains of MP2 and MN4, gate of MN6, drain of MND1, bottom plate of Cc
+    # Join X from MP2 and MN4 to MN6, MND1 and Cc
     riser = (load[5].box[2] + mn6.box[0]) / 2
     strap(cell, y_nmos + 1.5, [unit.strips[1] for unit in mn4], extra=[riser])
     wire(cell, "met2", riser, y_nmos + 1.5, riser, c_x)
-    x_top = mp2[0].strips[1]
-    wire(cell, "met3", x_top, c_x, x_top, y_pair + 4)
-    via(cell, x_top, y_pair + 4, "met2", "met3")
-    via(cell, x_top, c_x, "met2", "met3")
+    x_column = mp2[0].strips[1]
+    wire(cell, "met3", x_column, c_x, x_column, y_pair + 4)
+    via(cell, x_column, y_pair + 4, "met2", "met3")
+    via(cell, x_column, c_x, "met2", "met3")
     gates(cell, mn6.top, c_x)
     via(cell, (mn6.top[0][0] + mn6.top[0][2]) / 2, c_x, "met1", "met2")
     drain = mnd1.tall[2]
     rect(cell, "met1", drain[0], drain[3] - 0.3, drain[2], c_x)
     via(cell, mnd1.strips[1], c_x, "met1", "met2")
 
-    # PD gate of MND1
+    # Bring out PD
     bar = mnd1.bottom[0]
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
     label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
 
-    # PMOS bias row: MP12 diode, MP11 tail over the pair, MP7 over MN6, MPD2
+    # Place the bias row, MP11 over the pair and MP7 over MN6
     mp12 = Placed(cell, cells["mp12"], pair[0].x, y_bias)
     mp11 = Placed(cell, cells["mp11"], pair[3].strips[1] + 2.0, y_bias)
     mp7 = Placed(cell, cells["mp7"], mn6.x, y_bias)
+    # MPD2 sits 1.6 um from MP7, since separate n-wells must be 1.27 um apart.
     mpd2 = Placed(cell, cells["mpd2"], mp7.box[2] + 1.6 - cells["mpd2"].bounding_box()[0][0], y_bias)
     mp12.diode(cell, 1, mp12.bottom)
     vdd = mp12.rings + mp11.rings + mp7.rings + [mp12.strips[0], mpd2.rings[0], mpd2.strips[0]]
@@ -255,7 +259,7 @@ def ota(size):
     strap(cell, y_bias, sorted(set(vdd)))
     label(cell, "met2", "VDD", mp12.rings[0], y_bias)
 
-    # VBP: bias gates and the drain of MPD2
+    # Join VBP, and bring out PDB
     drain = mpd2.tall[2]
     gates(cell, mp12.bottom + mp11.bottom + mp7.bottom, c_vbp, extra=[mpd2.strips[1]])
     rect(cell, "met1", drain[0], c_vbp, drain[2], drain[1] + 0.3)
@@ -264,22 +268,21 @@ def ota(size):
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
     label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
 
-    # S: tail drain down to the pair's sources
+    # Drop S from the tail to the pair
     x_s = mp11.strips[1]
     via(cell, x_s, y_bias + 3, "met1", "met3")
     wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias + 3)
     via(cell, x_s, y_pair - 4, "met2", "met3")
 
-    # G: drains of MP7 and MN6, to Rz
+    # Join G from MP7 and MN6 to Rz
     x_g = mn6.strips[1]
     via(cell, x_g, y_nmos + 2, "met1", "met3")
     via(cell, x_g, y_bias + 2, "met1", "met3")
     wire(cell, "met3", x_g, y_nmos + 2, x_g, y_bias + 2)
     label(cell, "met3", "G", x_g, y_pair)
 
-    # Rz: four units in series, G at the first top end, Z at the last
-    rz_cell = cells["rz"]
-    rz = Placed(cell, rz_cell, mpd2.box[2] + 4.0, y_pair)
+    # Chain the four Rz units from G to Z
+    rz = Placed(cell, cells["rz"], mpd2.box[2] + 4.0, y_pair)
     pads = sorted(rz.tall + rz.top + rz.bottom)
     tops = sorted([pad for pad in pads if pad[1] > rz.y])
     bottoms = sorted([pad for pad in pads if pad[1] < rz.y])
@@ -291,15 +294,15 @@ def ota(size):
     wire(cell, "met3", x_g, g_pad[1], g_pad[0], g_pad[1])
     via(cell, *z_pad, "met1", "met4")
 
-    # Cc: top plate to Z, bottom plate to X
-    (cx0, cy0), (cx1, cy1) = cells["cc"].bounding_box()
+    # Wire Cc, top plate to Z and bottom plate to X
+    (cx0, _), (cx1, cy1) = cells["cc"].bounding_box()
     cc = Placed(cell, cells["cc"], rz.box[2] + 1.5 - cx0, c_x - cy1 + 2.0)
     plates = sorted([p for p in cells["cc"].polygons if p.layer == LAYER["met4"]], key=lambda p: -p.area())
-    (px0, py0), (px1, py1) = plates[0].bounding_box()
+    (px0, _), (_, py1) = plates[0].bounding_box()
     wire(cell, "met4", z_pad[0], z_pad[1], z_pad[0], cc.y + py1 - 1.0)
     wire(cell, "met4", z_pad[0], cc.y + py1 - 1.0, cc.x + px0 + 1.0, cc.y + py1 - 1.0)
     x_bottom = cc.x + cx1 - 0.4
-    wire(cell, "met2", x_top, c_x, x_bottom, c_x)
+    wire(cell, "met2", x_column, c_x, x_bottom, c_x)
     via(cell, x_bottom, c_x, "met2", "met3")
     return cell
 
@@ -314,39 +317,40 @@ Q2 = [(1, 1), (1, 2), (1, 3), (2, 1), (2, 3), (3, 1), (3, 2), (3, 3)]
 
 
 def qarray():
+    print("placing and wiring qarray")
     kit = gdstk.read_rawcells(str(KIT / "libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"))
     cell = gdstk.Cell("qarray")
     size = 4 * PITCH + 6.7
 
-    # place the 5x5 units, Q1 in the centre and Q2 around it
+    # Place the 5x5 units, Q1 in the centre and Q2 around it
     for row in range(5):
         for column in range(5):
             x, y = column * PITCH, row * PITCH
             cell.add(gdstk.Reference(kit[PNP], (x, y)))
             used = (row, column) == Q1 or (row, column) in Q2
-            # base to collector ring, and a dummy's emitter to its base
+            # Tie base to collector, and a dummy's emitter to its base
             rect(cell, "li", x + 0.5, y + 3.2, x + (1.1 if used else 1.75), y + 3.5)
             if (row, column) in Q2:
                 via(cell, x + CENTRE, y + CENTRE, "met1", "met2", 2)
 
-    # EB ring over the eight Q2 emitters, out to the right edge
+    # Ring EB over the Q2 emitters, out to the right
     low, high = PITCH + CENTRE, 3 * PITCH + CENTRE
     for x0, y0, x1, y1 in [(low, low, high, low), (low, high, high, high), (low, low, low, high), (high, low, high, high)]:
         wire(cell, "met2", x0, y0, x1, y1, 1.0)
     wire(cell, "met2", high, 2 * PITCH + CENTRE, size, 2 * PITCH + CENTRE, 1.0)
     label(cell, "met2", "EB", size - 0.5, 2 * PITCH + CENTRE)
 
-    # EA from Q1 out to the left edge on met3
+    # Bring EA from Q1 out to the left on met3
     middle = Q1[0] * PITCH + CENTRE
     via(cell, middle, middle, "met1", "met3", 2)
     wire(cell, "met3", 0, middle, middle, middle, 1.0)
     label(cell, "met3", "EA", 0.5, middle)
 
-    # GND strap on the bottom collector ring
+    # Strap GND along the bottom collector ring
     rect(cell, "met1", 0.2, 0.19, size - 0.2, 0.56)
     for k in range(int((size - 1.0) / 0.5)):
         x = 0.5 + k * 0.5
-        cell.add(gdstk.rectangle((x, 0.29), (x + 0.17, 0.46), layer=LAYER["li"], datatype=44))
+        rect(cell, "li", x, 0.29, x + 0.17, 0.46, 44)
     label(cell, "met1", "GND", 1.0, 0.375)
     return cell
 
