@@ -30,7 +30,7 @@ The subcircuit is `wakeref VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD GND` in `ne
 
 ## Results
 
-The table is `build/signoff/wakeref/spec/table.md` of `signoff run signoff/wakeref.toml` on the schematic netlists with estimated wire loads, at the three corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C with high resistors, ff 1.98 V 110 C with low resistors). No layout is drawn yet, so no figure is from an extracted netlist.
+The table is `build/signoff/wakeref/spec/table.md` of `signoff run signoff/wakeref.toml` on the schematic netlists with estimated wire loads, at the three corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C with high resistors, ff 1.98 V 110 C with low resistors). It was run before the core was drawn, so no figure in it is from an extracted netlist. The figures of the drawn core are in the next section.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -53,11 +53,40 @@ The table is `build/signoff/wakeref/spec/table.md` of `signoff run signoff/waker
 
 The loop's gain margin and its closed-loop poles at each corner are in the design review table (finding 4), from `make poles`; the gain margin is 6.2 dB at ff.
 
-What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, the drawn and extracted core, the planted faults and the datasheet. Until then the sign-off ends in SIGNOFF OPEN.
+What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, the planted circuit and trim-decode faults and the datasheet. Until then the sign-off ends in SIGNOFF OPEN.
+
+## Core layout
+
+The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`. It takes the MOSFETs, the Rz units and the MIM capacitor from Magic's device generators at the sizes of `netlist/sizes.spice`, and places the kit's fixed pnp cell 25 times. Q1 is in the centre of the array, the eight Q2 units are around it, and 16 dummies with every terminal on GND form the outer ring. The input pair and the NMOS mirror load are each drawn as A B B A with a dummy at each end, and the input pair has its own n-well on its common source S.
+
+![The drawn core, ota on the left and qarray on the right](doc/core_layout.png)
+
+| Cell | Ports | Size |
+|---|---|---|
+| `ota` | INP INN G VBP PD PDB VDD GND | 3645 um² |
+| `qarray` | EA EB GND | 1086 um² (33 um square) |
+
+`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 80.5 dB | 79.9 dB | 79.8 dB |
+| Amplifier unity-gain frequency into the mirror gates | 12 to 40 MHz | 22.3 MHz | 22.1 MHz | 20.4 MHz |
+| Delta-VBE of Q1 against the eight Q2 units, 27 C | 52.5 to 56.5 mV | 54.45 mV | 54.47 mV | 54.43 mV |
+
+The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV. Every bench of `signoff/wakeref.toml` simulates the extracted ota and qarray. Single benches on the extracted core (`signoff sim`) gave these figures, which are within 0.8 degrees and 0.3 dB of the same benches on the schematic:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Loop phase margin, 2 pF | at least 50 deg | 75.6 deg | 80.8 deg | 70.6 deg |
+| PSRR at 10 kHz | at least 40 dB | 47.9 dB | 45.0 dB | 48.4 dB |
+| PSRR at DC (stretch) | at least 55 dB | 74.6 dB | 51.5 dB | 56.3 dB |
+
+The picture is drawn from the GDS by `doc/core_layout.py`, with KLayout's Python module (`$PYTHON_EXE doc/core_layout.py` after `make gds`).
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, GNU make and the sign-off tool `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run signoff/wakeref.toml` is signed off.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, GNU make, Magic, netgen, KLayout and the sign-off tool `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` from both `signoff run signoff/wakeref.toml` and `signoff run signoff/core.toml` is signed off.
 
 On a fresh machine, set up and run the main job, the trim of one corner and mismatch seed:
 
@@ -66,10 +95,12 @@ python3 -m pip install -r requirements.txt && make size && make trim CORNER=tt S
 make test
 ```
 
-The test command of the project, which `.ci/run` runs after installing what it needs, is:
+The test commands of the project, which `.ci/run` runs after installing what it needs, are below. CI runs both sign-offs and exits with the worse of their two statuses.
 
 ```
-make size && python3 -m pytest -q tests && signoff run signoff/wakeref.toml
+make size && make gds && python3 -m pytest -q tests
+signoff run signoff/wakeref.toml
+signoff run signoff/core.toml
 ```
 
 | Target | What it does |
@@ -81,8 +112,10 @@ make size && python3 -m pytest -q tests && signoff run signoff/wakeref.toml
 | `make codes CORNER=ss` | the ladder code sweep (step linearity) |
 | `make poles` | loop figures, gain margin and the closed-loop poles and zeros at tt, ss and ff |
 | `make test` | the unit tests of the trim procedure and the measurements |
+| `make gds` | the GDS of `ota` and `qarray` in `build/layout/`, from `layout/core.py` |
+| `make layout` | `make gds`, then DRC, LVS and extraction of the core through `signoff/core.toml` |
 
-`make layout`, `make model` and `make datasheet` are not built yet.
+`make model` and `make datasheet` are not built yet.
 
 ## Layout of the project
 
@@ -90,7 +123,8 @@ make size && python3 -m pytest -q tests && signoff run signoff/wakeref.toml
 |---|---|
 | `netlist/` | one block a file, `sizes.spice` (generated by `wakeref/sizing.py`), `ladder.spice` (generated by `netlist/gen_ladder.py`), the top `wakeref.spice` |
 | `bench/` | ngspice decks |
+| `layout/` | the gdstk script of the core |
 | `wakeref/` | sizing, gm/ID tables, trim procedure, settling, box-method and loop measurements, command benches |
-| `signoff/` | the sign-off configuration, the copied limits, `pending` |
-| `tests/`, `tests/cases/` | pytest, own inputs |
-| `doc/` | design review table, design notes, ladder notes |
+| `signoff/` | the sign-off configurations of the macro and the core, the copied limits, `pending` |
+| `tests/`, `tests/cases/`, `tests/faults/` | pytest, own inputs, planted faults |
+| `doc/` | design review table, design notes, ladder notes, the core layout picture and its script |
