@@ -27,7 +27,7 @@ layout: gds
 	signoff run signoff/core.toml --only drc,lvs,pex
 
 # One bench at one corner, through the sign-off tool's model loading
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --out build/sim/$(BENCH)-$(CORNER)
 
 # Untrimmed VREF, the code and the trimmed VREF of one corner and mismatch seed
@@ -35,7 +35,7 @@ trim:
 	CORNER=$(CORNER) SEED=$(SEED) TEMP=$(or $(TEMP),27) VDD=$(VDD) $(PYTHON) -m wakeref.bench trim
 
 # Power-down and wake-up at one corner
-wake:
+wake: gds
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim/wake-$(CORNER)
 
 # Ladder code sweep (step linearity)
@@ -49,7 +49,7 @@ poles:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: size
+signoff: size gds
 	signoff run $(CONFIG)
 
 clean:
