@@ -71,7 +71,7 @@ The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 80.5 dB | 79.9 dB | 79.8 dB |
-| Amplifier unity-gain frequency into the mirror gates | 12 to 40 MHz | 22.3 MHz | 22.1 MHz | 20.4 MHz |
+| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 22.3 MHz | 22.1 MHz | 20.4 MHz |
 | Delta-VBE of Q1 against the eight Q2 units, 27 C | 52.5 to 56.5 mV | 54.45 mV | 54.47 mV | 54.43 mV |
 
 The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV. Every bench of `signoff/wakeref.toml` simulates the extracted ota and qarray. Single benches on the extracted core (`signoff sim`) gave these figures, which are within 0.8 degrees and 0.3 dB of the same benches on the schematic:
