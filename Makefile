@@ -8,7 +8,7 @@ SEED ?=
 BENCH ?= wake
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder sim trim wake codes poles crossings test signoff clean
+.PHONY: all size ladder gds layout sim trim wake codes poles crossings test signoff clean
 
 all: size
 
@@ -19,8 +19,15 @@ size: ladder
 ladder:
 	$(PYTHON) netlist/gen_ladder.py
 
+# Core layout from the device generators, then DRC, LVS and extraction
+gds:
+	$(PYTHON) layout/core.py
+
+layout: gds
+	signoff run signoff/core.toml --only drc,lvs,pex
+
 # One bench at one corner, through the sign-off tool's model loading
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) --out build/sim/$(BENCH)-$(CORNER)
 
 # Untrimmed VREF, the code and the trimmed VREF of one corner and mismatch seed
@@ -28,16 +35,19 @@ trim:
 	CORNER=$(CORNER) SEED=$(SEED) TEMP=$(or $(TEMP),27) VDD=$(VDD) $(PYTHON) -m wakeref.bench trim
 
 # Power-down and wake-up at one corner
-wake:
+wake: gds
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/sim/wake-$(CORNER)
 
 # Ladder code sweep (step linearity)
 codes:
 	CORNER=$(CORNER) $(PYTHON) -m wakeref.bench deck bench/ladder_codes.sp
 
-# Loop figures and the closed-loop poles and zeros at the three corners
-poles:
-	$(PYTHON) -m wakeref.loopfit tt ss ff
+# Loop figures and the closed-loop poles and zeros at the three corners, on the extracted core
+poles: gds
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) loop --corner $$corner --out build/poles/$$corner >/dev/null || exit 1; \
+	done
+	$(PYTHON) -m wakeref.loopfit build/poles/tt/spec/loop/tt build/poles/ss/spec/loop/ss build/poles/ff/spec/loop/ff
 
 # Short benches at the crossings of process, passives, temperature and supply, two runs at a time
 crossings:
@@ -46,7 +56,7 @@ crossings:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: size
+signoff: size gds
 	signoff run $(CONFIG)
 
 clean:
