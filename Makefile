@@ -45,7 +45,7 @@ codes:
 # Loop figures and the closed-loop poles and zeros at the three corners, on the extracted core
 poles: gds
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) loop --corner $$corner --out build/poles/$$corner >/dev/null || exit 1; \
+	  rm -rf build/poles/$$corner; signoff sim $(CONFIG) loop --corner $$corner --out build/poles/$$corner >/dev/null || exit 1; \
 	done
 	$(PYTHON) -m wakeref.loopfit build/poles/tt/spec/loop/tt build/poles/ss/spec/loop/ss build/poles/ff/spec/loop/ff
 

@@ -66,7 +66,7 @@ The plan of the macro was reviewed before design work by reading and hand analys
 Loop poles and zeros
 --------------------
 
-``make poles`` (``python3 -m wakeref.loopfit tt ss ff``) runs the loop bench at each corner. The open-loop figures come from the return ratio found by double injection; the gain margin is taken where its phase first falls through −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.04 dB and 0.2 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. Schematic netlists, 2 pF on VREF, code 16.
+``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is taken where its phase first falls through −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.15 dB and 0.8 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16.
 
 .. list-table::
    :header-rows: 1
@@ -80,28 +80,28 @@ Loop poles and zeros
      - Closed-loop poles
      - Zeros at G
    * - tt, 1.8 V, 27 C
-     - 67.4 dB
-     - 3.66 MHz
-     - 76.1 deg
-     - 9.07 MHz
-     - 7.6 dB
-     - pair 10.3 MHz Q 0.66; pair 29.7 MHz Q 0.63
-     - 125 kHz; pair 28.5 MHz Q 0.52
+     - 67.6 dB
+     - 4.33 MHz
+     - 75.6 deg
+     - 9.68 MHz
+     - 7.5 dB
+     - pair 10.2 MHz Q 0.82; pair 26.3 MHz Q 0.91
+     - 131 kHz; pair 22.6 MHz Q 0.78
    * - ss, 1.62 V, 0 C
-     - 66.2 dB
-     - 2.50 MHz
-     - 80.4 deg
-     - 6.92 MHz
-     - 9.7 dB
-     - 5.61 MHz; pair 21.8 MHz Q 0.54
-     - 90 kHz; 43.2 MHz
+     - 66.9 dB
+     - 3.56 MHz
+     - 81.0 deg
+     - 8.83 MHz
+     - 9.1 dB
+     - 5.75 MHz; pair 8.78 MHz Q 0.76; pair 25.7 MHz Q 0.68
+     - 109 kHz; pair 9.01 MHz Q 0.58; 35.3 MHz
    * - ff, 1.98 V, 110 C
-     - 59.5 dB
-     - 4.48 MHz
-     - 69.5 deg
-     - 9.67 MHz
-     - 6.2 dB
-     - pair 9.55 MHz Q 0.95; pair 28.7 MHz Q 0.63
-     - 389 kHz; pair 21.8 MHz Q 0.53
+     - 60.5 dB
+     - 4.59 MHz
+     - 70.4 deg
+     - 9.25 MHz
+     - 6.5 dB
+     - pair 9.21 MHz Q 1.15; pair 18.6 MHz Q 0.70
+     - 320 kHz; pair 14.1 MHz Q 0.82
 
-The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz at 3/gm6 (49 kohm, gm6 of 62 uS at tt from the operating point) against Cc of 0.30 pF puts the Miller zero at gm6/(2 Cc), about 16 MHz in the left half-plane, by design; the fit of the impedance at G does not show it separately. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38 kohm, by the sizing at 4.5 uA) against Cc of 0.30 pF, which puts the Miller zero at gm6/(2 Cc), about 22 MHz in the left half-plane with gm6 of 83 uS at tt from the operating point, by design; the fit of the impedance at G does not show it separately. On the schematic the same table gave 76.2, 81.5 and 70.7 degrees and 7.4, 8.8 and 6.3 dB, so the drawn core moves the margins by less than 0.5 degrees and 0.3 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.

@@ -3,18 +3,22 @@
 wakeref is a sub-1 V bandgap voltage reference hard macro in SKY130 with power-down and a defined wake-up. It delivers 0.600 V, trimmed at 27 C, to the clock and regulator blocks of a processor die, from a 1.62 V to 1.98 V supply over 0 C to 110 C. The core is a Banba current-mode bandgap: a two-stage Miller amplifier forces the emitter of one pnp (node A) and the top of R1 above eight pnps (node B) to the same voltage, so each branch carries a PTAT current ΔVBE/R1 plus a CTAT current VBE/R2. A half-size copy of the branch current flows into the trim ladder R3, and a 5-bit tap of it is VREF.
 
 ```
- VDD ──┬──────────┬──────────┬─────────────┬──────────────┐
-     MA (2)     MB (2)     MO (1)       MPROBE (1)      bias resistor ── VBP
-       │          │          │             │               (amplifier tail, second-stage load,
-       A          B         TOP          PROBE              start-up pair)
-   Q1 ∥ R2a   R1 ─ Q2(x8)   R3 ladder    R2 replica
-       │      ∥ R2b          │ 32 taps      │
-       └─ in- ─ OTA ─ in+ ───┘ TG tree ── VREF ── 2 pF      start-up pair: steers current into A
-                  │               ▲                        while PROBE is below A
-                  └──► G      TRIM[4:0]                   PD: G to VDD, bias cut, VREF to GND
+ VDD ──┬──────────┬──────────┬────────────┬─────────────┐
+     MA (2)     MB (2)     MO (1)      MPROBE (1)     MT (1)
+       │          │          │            │             │
+       A          B         TOP         PROBE           IB ── otabias: NMOS mirror
+   Q1 ∥ R2a   R1 ─ Q2(x8)   R3 ladder   R2 replica            + resistor floor ── VBP
+       │      ∥ R2b          │ 32 taps     │                  (amplifier tail, second-stage
+       └─ in- ─ OTA ─ in+ ───┘ TG tree ── VREF ── 2 pF         load, start-up pair)
+                  │               ▲
+                  └──► G      TRIM[4:0]        start-up: pair compares PROBE with A, and
+                                               NMOS sinks pull G and B down until PROBE passes A
+                                               PD: G and VBP to VDD, floor cut, VREF to GND
 ```
 
-Every mirror device on G is a degenerated pfet_01v8_lvt. The amplifier and the start-up are biased from a resistor, so they work while the core carries no current. The start-up is a small differential pair that compares node A with the probe current across a replica of R2. While the core is in its zero-current or dead-zone state it steers its tail current into node A, which the amplifier reads as a request for more current. Near the operating point the pair is fully off, so no switch is released and nothing disturbs the loop.
+Every mirror device on G is a degenerated pfet_01v8_lvt. The amplifier's bias is mostly a copy of one core unit, which keeps its gain-bandwidth nearly the same over the corners, plus a small floor from a resistor, which keeps it running while the core carries no current.
+
+The start-up is a PMOS probe unit into a replica of R2, a small pair that compares the probe voltage with node A, and two NMOS pull-downs driven from the pair's current. While the core is off or in its dead zone (pnps not yet conducting), one pull-down sinks current from G, which breaks the zero-current state, and the other sinks current from node B, which the amplifier reads as a request for more current. Both fade together as the probe voltage passes node A, near two thirds of the final current, so no switch is released and the amplifier is already pulling G down when the kick goes.
 
 ## Pins
 
