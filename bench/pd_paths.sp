@@ -24,7 +24,7 @@ Xmirror g a b top probe ib pdb vdd_mirror 0 mirror
 Xota b a g vbp pd pdb vdd_ota 0 ota
 Xotabias vbp ib pdb 0 otabias
 Xladder top vref pd t0 t1 t2 t3 t4 vdd_ladder 0 ladder
-Xstartup a b g probe vbp pd pdb vdd_startup 0 startup
+Xstartup a b g probe vbp ib pd pdb vdd_startup 0 startup
 
 .control
 set num_threads=1

@@ -37,9 +37,9 @@ CROSSINGS = (
     Crossing("ss_cold_low", "ss", "high", 0, 1.62),
     Crossing("ss_cold_high", "ss", "high", 0, 1.98),
     Crossing("ff_hot_low", "ff", "low", 110, 1.62),
-    # Place both passive crossings at 0 C and 1.62 V, where a run with --ends gives each its lowest PSRR
-    Crossing("ss_low_rc", "ss", "low", 0, 1.62),
-    Crossing("ff_high_rc", "ff", "high", 0, 1.62),
+    # Place both passive crossings at 110 C and 1.62 V, where a run with --ends gives each its lowest PSRR
+    Crossing("ss_low_rc", "ss", "low", 110, 1.62),
+    Crossing("ff_high_rc", "ff", "high", 110, 1.62),
 )
 
 # Figure key, heading and format of each column

@@ -6,7 +6,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
 make crossings
 ```
 
-The target calls `python3 -m wakeref.crossings`, prints its progress, and writes one Markdown table to standard output. It runs two ngspice processes at a time and takes about 1.5 minutes (89 s for the table below). A bench that stops or gives no figure shows **failed** in its cells, the error is listed under the table, and the command exits with status 1.
+The target calls `python3 -m wakeref.crossings`, prints its progress, and writes one Markdown table to standard output. It runs two ngspice processes at a time and takes about 1.5 minutes (92 s for the table below). A bench that stops or gives no figure shows **failed** in its cells, the error is listed under the table, and the command exits with status 1.
 
 ## Results
 
@@ -24,41 +24,41 @@ Every bench but TC runs at code 16.
 
 | Crossing | Transistors | R and C | Temp (C) | VDD (V) | TC (ppm/C) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Active (uA) | PD (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | nom | 27 | 1.80 | 35.7 | 48.2 | 74.7 | 59.3 | 76.2 | 7.4 | 5.51 | 30.58 | 0.45 |
-| ss_cold_low | ss | high | 0 | 1.62 | 36.9 | 45.2 | 51.5 | 51.5 | 81.5 | 8.8 | 6.46 | 26.21 | 0.28 |
-| ss_cold_high | ss | high | 0 | 1.98 | 31.0 | 47.1 | 58.5 | 50.1 | 80.5 | 8.1 | 5.63 | 27.44 | 0.48 |
-| ff_hot_low | ff | low | 110 | 1.62 | 57.8 | 45.8 | 50.3 | 64.4 | 72.4 | 6.7 | 4.72 | 34.63 | 58.15 |
-| ss_low_rc | ss | low | 0 | 1.62 | 48.0 | 45.5 | 47.5 | 50.2 | 73.1 | 7.1 | 4.76 | 34.73 | 0.28 |
-| ff_high_rc | ff | high | 0 | 1.62 | 43.4 | 42.2 | 44.3 | 52.3 | 81.1 | 8.2 | 7.29 | 26.52 | 0.38 |
+| tt | tt | nom | 27 | 1.80 | 20.0 | 47.6 | 72.3 | 67.6 | 80.0 | 8.1 | 5.80 | 30.52 | 0.46 |
+| ss_cold_low | ss | high | 0 | 1.62 | 20.7 | 45.6 | 62.8 | 66.9 | 85.0 | 9.6 | 6.69 | 26.11 | 0.29 |
+| ss_cold_high | ss | high | 0 | 1.98 | 21.4 | 46.4 | 68.1 | 67.8 | 84.3 | 8.7 | 5.81 | 27.34 | 0.49 |
+| ff_hot_low | ff | low | 110 | 1.62 | 23.6 | 45.5 | 48.3 | 60.0 | 76.2 | 7.5 | 5.06 | 34.62 | 58.15 |
+| ss_low_rc | ss | low | 110 | 1.62 | 22.7 | 46.5 | 50.7 | 65.3 | 75.2 | 7.6 | 5.20 | 34.46 | 2.84 |
+| ff_high_rc | ff | high | 110 | 1.62 | 20.7 | 44.2 | 50.9 | 60.9 | 83.5 | 9.1 | 6.68 | 26.19 | 58.10 |
 
 Every cell has a figure. The macro starts, settles and holds its loop at every crossing.
 
 ## Limits missed
 
-No limit of the specification is missed at any crossing. The worst figures are 57.8 ppm/C against 70 ppm/C (ff_hot_low), 42.2 dB against 40 dB at 10 kHz (ff_high_rc), 72.4 degrees against 50 degrees (ff_hot_low), 7.29 us against 20 us (ff_high_rc), and 58.15 nA against 200 nA in power-down (ff_hot_low). The active current at typical is 30.58 uA against 35 uA.
+No limit of the specification is missed at any crossing, and PSRR at 10 kHz meets the design target of 43 dB at every crossing. The worst figures are 23.6 ppm/C against 70 ppm/C (ff_hot_low), 44.2 dB against 40 dB at 10 kHz (ff_high_rc), 75.2 degrees against 50 degrees (ss_low_rc), 6.69 us against 20 us (ss_cold_low), and 58.15 nA against 200 nA in power-down (ff_hot_low). The active current at typical is 30.52 uA against 35 uA.
 
-The following targets are missed.
+One stretch row is missed. PSRR at DC is 48.3 dB at ff_hot_low, 50.7 dB at ss_low_rc and 50.9 dB at ff_high_rc, against the stretch bar of 55 dB. All three sit at 110 C and 1.62 V, where the output copy MO runs with about 0.7 V across it, 0.1 V less than MA and MB, close enough to its knee that its current rises 2.5 times as fast with the supply as theirs (505 against 200 ppm for a step from 1.62 V to 1.72 V at ff, from two operating points of a hand-run deck through `python3 -m wakeref.bench deck`). A supply step then moves the ladder current further than the loop moves the core current. The 1 ms ramp needs 41 dB there (design review, finding 8), which is met. The miss stands in `signoff/pending` with its figure.
 
-| Target | Bar | Figure | Crossing |
-|---|---|---|---|
-| PSRR at 10 kHz, design target at every corner and crossing | at least 43 dB | 42.2 dB | ff_high_rc |
-| PSRR at DC (stretch) | at least 55 dB | 51.5 dB | ss_cold_low |
-| PSRR at DC (stretch) | at least 55 dB | 50.3 dB | ff_hot_low |
-| PSRR at DC (stretch) | at least 55 dB | 47.5 dB | ss_low_rc |
-| PSRR at DC (stretch) | at least 55 dB | 44.3 dB | ff_high_rc |
-| TC at typical (stretch) | at most 35 ppm/C | 35.7 ppm/C | tt |
-
-Note that the active current limit applies at typical only. With ss transistors and low resistors the macro draws 34.73 uA at 1.62 V and 0 C, and 36.36 uA at 1.98 V and 0 C (the `--ends` run), which would miss 35 uA if the limit applied there.
-
-No circuit was changed for this record.
+Note that the active current limit applies at typical only. With ss transistors and low resistors the macro draws 34.46 to 36.20 uA over the four ends of the ranges (the `--ends` run below), which would miss 35 uA at 1.98 V if the limit applied there.
 
 ## Placing the passive crossings
 
-The two crossings of passives against transistors were placed at the end of the temperature and supply ranges that is worst for each. Running both at all four ends (`python3 -m wakeref.crossings --ends ss_low_rc ff_high_rc`, every bench but TC) shows that 0 C and 1.62 V gives the lowest PSRR for both, which is the figure with the least margin. PSRR at 10 kHz is 45.5 dB there for ss_low_rc (46.6 to 50.1 dB at the other ends) and 42.2 dB for ff_high_rc (44.4 to 47.3 dB), and PSRR at DC is lowest there too. At the other ends the phase margin stays above 69 degrees and the wake-up below 6.3 us. The gain margin, which has no limit, is lowest at 110 C and 1.98 V for ss_low_rc (6.3 dB against 7.1 dB at 0 C and 1.62 V). The power-down current of ff_high_rc is highest at 110 C and 1.98 V (61.3 nA), which the section on power-down leakage covers.
+The two crossings of passives against transistors are placed at the end of the temperature and supply ranges that is worst for each. Running both at all four ends (`python3 -m wakeref.crossings --ends ss_low_rc ff_high_rc`, every bench but TC, 45 s) shows that 110 C and 1.62 V gives the lowest PSRR for both, at 10 kHz and at DC, which is the figure with the least margin. The gain margin, which has no limit, is lowest at 110 C and 1.98 V for ss_low_rc (7.1 dB), and the power-down current of ff_high_rc is highest at 110 C and 1.98 V (61.3 nA), which the section on power-down leakage covers.
+
+| Crossing | Transistors | R and C | Temp (C) | VDD (V) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Active (uA) | PD (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_rc_0c_1.62v | ss | low | 0 | 1.62 | 48.8 | 59.6 | 66.9 | 77.3 | 7.9 | 4.90 | 34.58 | 0.29 |
+| ss_low_rc_0c_1.98v | ss | low | 0 | 1.98 | 49.8 | 70.1 | 68.1 | 75.5 | 7.2 | 4.27 | 36.20 | 0.49 |
+| ss_low_rc_110c_1.62v | ss | low | 110 | 1.62 | 46.5 | 50.7 | 65.3 | 75.2 | 7.6 | 5.20 | 34.46 | 2.84 |
+| ss_low_rc_110c_1.98v | ss | low | 110 | 1.98 | 48.8 | 60.6 | 66.1 | 73.8 | 7.1 | 4.55 | 35.79 | 3.14 |
+| ff_high_rc_0c_1.62v | ff | high | 0 | 1.62 | 45.6 | 55.5 | 67.4 | 84.8 | 8.9 | 7.61 | 26.41 | 0.39 |
+| ff_high_rc_0c_1.98v | ff | high | 0 | 1.98 | 46.6 | 70.2 | 68.0 | 84.2 | 8.2 | 6.39 | 27.51 | 0.76 |
+| ff_high_rc_110c_1.62v | ff | high | 110 | 1.62 | 44.2 | 50.9 | 60.9 | 83.5 | 9.1 | 6.68 | 26.19 | 58.10 |
+| ff_high_rc_110c_1.98v | ff | high | 110 | 1.98 | 45.4 | 57.5 | 61.4 | 82.8 | 8.7 | 6.00 | 27.18 | 61.34 |
 
 ## One bench at a crossing
 
-The passive corner is set by the `RES` and `CAP` environment variables (`nom`, `low` or `high`), next to `CORNER`, `TEMP` and `VDD`, for every bench run through `python3 -m wakeref.bench`. For example, `CORNER=ss RES=low CAP=low python3 -m wakeref.bench deck bench/psrr.sp` runs the supply rejection bench of ss_low_rc at 1.62 V and 0 C. Nominal resistors cannot be combined with low or high capacitors, because the kit has no section that does so. `make sim` and `make wake` go through the sign-off tool, which takes its corners from its configuration and does not read `RES` or `CAP`.
+The passive corner is set by the `RES` and `CAP` environment variables (`nom`, `low` or `high`), next to `CORNER`, `TEMP` and `VDD`, for every bench run through `python3 -m wakeref.bench`. For example, `CORNER=ss RES=low CAP=low TEMP=110 python3 -m wakeref.bench deck bench/psrr.sp` runs the supply rejection bench of ss_low_rc at 1.62 V and 110 C. Nominal resistors cannot be combined with low or high capacitors, because the kit has no section that does so. `make sim` and `make wake` go through the sign-off tool, which takes its corners from its configuration and does not read `RES` or `CAP`.
 
 ## Power-down leakage
 

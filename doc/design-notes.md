@@ -41,3 +41,20 @@ The fix shortens the mirror units to 3 um at the same W/L, which quarters their 
 ## Temperature coefficient
 
 With R2/R1 = 10 the trimmed VREF fell 9.3 mV from 0 C to 110 C (141 ppm/C). The ratio was raised to 10.96, and R1 and R2 were scaled so that the untrimmed VREF stays near 604 mV; the box-method figure was then 17 to 21 ppm/C at the three corners. With the 3 um mirror units the curve peaked at 45 C and the figure rose to 25 ppm/C at tt, most likely because the output copy MO sits at a different drain voltage from MA and MB, so its copy error, larger with the shorter units, moves with temperature; no run has separated that cause. The ratio is now 11.04, with the PTAT current at 2.097 uA so that the untrimmed VREF is 604.1 mV at tt; the box-method figure is 18.8 to 21.9 ppm/C (sign-off run of the README).
+
+## Power-down leakage
+
+The power-down current is highest with ff transistors at 110 C and 1.98 V, where it is 61.4 nA against the 200 nA limit (`CORNER=ff python3 -m wakeref.bench deck bench/pd_paths.sp`). In power-down G and VBP are pulled to VDD, so every lvt PMOS on them sits at zero gate drive and leaks about 1 nA per micrometre of width. The paths are:
+
+| Path | Current |
+|---|---|
+| Amplifier tail MP11, through the input pair into X, which MND1 holds at ground | 29.3 nA |
+| Six mirror units (MA1, MA2, MB1, MB2, MO, MPROBE) into A, B, TOP and PROBE | 18.5 nA |
+| Start-up tail MC0, through the pair and the clamped sink diode | 6.5 nA |
+| Core-share unit MT into the otabias diode | 3.0 nA |
+| Pull-up MPD2 of VBP, sunk by the otabias mirror, which copies MT's leakage | 2.5 nA |
+| Ladder switch junctions on the VDD well and the bit inverters | 1.1 nA |
+| Pull-up MPD of G, sunk by the start-up sink on G and the second stage | 0.3 nA |
+| Other devices | 0.1 nA |
+
+The crossings record, in its section on power-down leakage, gives the same split by device.
