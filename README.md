@@ -34,30 +34,31 @@ The subcircuit is `wakeref VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD GND` in `ne
 
 ## Results
 
-The table is `build/signoff/wakeref/spec/table.md` of `signoff run signoff/wakeref.toml` on the schematic netlists with estimated wire loads, at the three corners of the specification (tt 1.8 V 27 C, ss 1.62 V 0 C with high resistors, ff 1.98 V 110 C with low resistors). It was run before the core was drawn, so no figure in it is from an extracted netlist. The figures of the drawn core are in the next section.
+The figures are from the CI run of this revision on a clean clone (`.ci/run`, `signoff run signoff/wakeref.toml`), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). In every run the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks (core resistors, mirror, amplifier bias, ladder, start-up) are schematic with estimated wire loads. The sign-off tool labels such rows "met on the schematic" because part of the netlist is schematic, and its note names the schematic blocks.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| VREF error after trim, 30 mismatch samples | ±2 mV | +1.40 mV | tt, sample 3 |
-| Untrimmed VREF sigma (reported) | none | 9.70 mV | tt, 30 samples |
-| VREF error after trim, every corner | ±2 mV | −1.09 mV | tt |
-| Whole macro through every mode | ±2 mV | −1.09 mV | tt |
-| Temperature coefficient, box method | 70 ppm/C | 21.9 ppm/C | ss |
-| Temperature coefficient at typical (stretch) | 35 ppm/C | 19.4 ppm/C | tt |
-| PSRR at 10 kHz | 40 dB | 40.2 dB | ss |
-| PSRR at DC (stretch) | 55 dB | 55.4 dB | ff |
-| Loop phase margin, 2 pF | 50 deg | 69.5 deg | ff |
-| Wake-up from PD falling | 20 us | 4.91 us | ss |
-| Start-up on a 1 us ramp | 20 us | 3.88 us | ss |
-| Start-up on a 1 ms ramp | 20 us | 0 us | settled before VDD reaches 1.62 V |
-| Active current | 35 uA | 24.1 uA | tt |
-| Power-down current | 200 nA | 46.9 nA | ff |
-| Model against transistors | 1 mV | not measured | the model is not built |
-| Final mean VREF of the wake and both ramp runs (project's own rows) | 0.55 to 0.65 V | 0.6069 V | ff (least 0.6021 V, ss) |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| VREF error after trim, 30 mismatch samples | ±2 mV | −1.38 mV, untrimmed sigma 8.96 mV | tt, sample 28 | extracted core |
+| VREF error after trim, every corner | ±2 mV | −1.08 mV | tt | extracted core |
+| Whole macro through every mode | ±2 mV | −1.08 mV | tt | extracted core |
+| Temperature coefficient, box method | 70 ppm/C | 20.8 ppm/C | ss | extracted core |
+| Temperature coefficient at typical (stretch) | 35 ppm/C | 19.8 ppm/C | tt | extracted core |
+| PSRR at 10 kHz | 40 dB | 45.3 dB | ss | extracted core |
+| PSRR at DC (stretch) | 55 dB | 56.4 dB | ff | extracted core |
+| Loop phase margin, 2 pF | 50 deg | 74.7 deg | ff | extracted core |
+| Wake-up from PD falling | 20 us | 6.87 us | ss | extracted core |
+| Wake-up from PD falling, 30 mismatch samples at ss and ff (own row) | 20 us | 7.21 us | ss, sample 25 | extracted core |
+| Start-up on a 1 us ramp | 20 us | 3.90 us | ss | extracted core |
+| Start-up on a 1 us ramp, 30 mismatch samples at ss and ff (own row) | 20 us | 3.96 us | ss, sample 26 | extracted core |
+| Start-up on a 1 ms ramp | 20 us | 0 us | settled before VDD reaches 1.62 V | extracted core |
+| Active current | 35 uA | 30.5 uA | tt | extracted core |
+| Power-down current | 200 nA | 61.2 nA | ff | extracted core |
+| Model against transistors | 1 mV | not measured | the model is not built | |
+| Final mean VREF of the wake and ramp runs (own rows) | 0.55 to 0.65 V | 0.6069 V | ff (least 0.6021 V, ss) | extracted core |
 
-The loop's gain margin and its closed-loop poles at each corner are in the design review table (finding 4), from `make poles`; the gain margin is 6.2 dB at ff.
+The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.3 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.2 dB at every crossing, and PSRR at DC misses its stretch bar at 110 C and 1.62 V (48.3 dB), which stands in `signoff/pending`.
 
-What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, the planted circuit and trim-decode faults and the datasheet. Until then the sign-off ends in SIGNOFF OPEN.
+What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, the planted circuit and trim-decode faults and the datasheet. Until then the sign-off of the macro ends in SIGNOFF OPEN. The drawn core passes its own sign-off (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
 ## Core layout
 
@@ -65,28 +66,20 @@ The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`
 
 ![The drawn core, ota on the left and qarray on the right](doc/core_layout.png)
 
-| Cell | Ports | Size |
-|---|---|---|
-| `ota` | INP INN G VBP PD PDB VDD GND | 3645 um² |
-| `qarray` | EA EB GND | 1086 um² (33 um square) |
+| Cell | Ports | Area | Extracted wiring |
+|---|---|---|---|
+| `ota` | INP INN G VBP PD PDB VDD GND | 3686 um² | 232 fF |
+| `qarray` | EA EB GND | 1086 um² (33 um square) | 11 fF |
 
-`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists:
+`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists (CI run of this revision):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 80.5 dB | 79.9 dB | 79.8 dB |
-| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 22.3 MHz | 22.1 MHz | 20.4 MHz |
+| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 22.2 MHz | 22.1 MHz | 20.0 MHz |
 | Delta-VBE of Q1 against the eight Q2 units, 27 C | 52.5 to 56.5 mV | 54.45 mV | 54.47 mV | 54.43 mV |
 
-The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV. Every bench of `signoff/wakeref.toml` simulates the extracted ota and qarray. Single benches on the extracted core (`signoff sim`) gave these figures, which are within 0.8 degrees and 0.3 dB of the same benches on the schematic:
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Loop phase margin, 2 pF | at least 50 deg | 75.6 deg | 80.8 deg | 70.6 deg |
-| PSRR at 10 kHz | at least 40 dB | 47.9 dB | 45.0 dB | 48.4 dB |
-| PSRR at DC (stretch) | at least 55 dB | 74.6 dB | 51.5 dB | 56.3 dB |
-
-The picture is drawn from the GDS by `doc/core_layout.py`, with KLayout's Python module (`$PYTHON_EXE doc/core_layout.py` after `make gds`).
+The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV and fails the delta-VBE row. The picture is drawn from the GDS by `doc/core_layout.py`, with KLayout's Python module (`$PYTHON_EXE doc/core_layout.py` after `make gds`).
 
 ## Use
 
