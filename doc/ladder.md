@@ -26,8 +26,8 @@ A binary tree of 62 transmission gates connects one tap to VREF. Level 1 chooses
 | Device | Size (um) | Reason |
 |---|---|---|
 | String unit, res_high_po | w = 1, l = 2.33 | head under a third of a segment, 1136.6 Ω within 0.03 % of target |
-| Switch nfet_01v8 | 3 / 0.15 | 4.4 kΩ at ss, 0 C on the top tap, which keeps the worst tap under 340 kΩ |
-| Switch pfet_01v8 | 3 / 0.15 | its well leakage offsets the nfet junction leakage, and the gate kicks cancel |
+| Switch nfet_01v8 | 1 / 0.15 | small junctions on the taps and small gates on the bit lines, which keep supply ripple off the taps, at 8.7 kΩ per gate at ss, 0 C and 0.65 V |
+| Switch pfet_01v8 | 1 / 0.15 | nfet width, so its well leakage offsets the nfet junction leakage and the gate kicks cancel |
 | Inverter nfet_01v8 | 1 / 2 | long channel for leakage |
 | Inverter pfet_01v8 | 2 / 2 | long channel, rises its bit line in 10 ns at ss |
 | Clamp nfet_01v8 | 4 / 1 | holds VREF under 3 mV against the full branch current |
