@@ -12,7 +12,7 @@ The first fix replaced the kick by a steering pair that sent its tail current in
 
 The start-up is again an NMOS pull-down that the PMOS probe releases. A switch on G that the probe voltage turned off (an NMOS inverter on PROBE driving a 1/1 um pull-down) was tried first and repeated the old failure at ss: the switch released near 45 % of the final current, the amplifier drove G from 0.19 V to 0.97 V and back, and VREF hung between 0.33 V and 0.36 V for the whole 35 us run.
 
-The landed start-up keeps the comparison of node A with the probe replica and mirrors the pair's current into two NMOS sinks. One sinks 15 times the pair current from G, which breaks the zero-current state because it is three times the second-stage pull-up at zero core current. The other sinks twice the pair current from node B, which the amplifier reads as a request for more current while the pnps are still off. Both fade together as PROBE passes A, so the amplifier is already pulling G down when the kick goes, and nothing switches. Wake-up from PD settles in 4.5 to 6.5 us at the three corners, and in at most 6.8 us over 30 mismatch samples at ss and ff.
+The landed start-up keeps the comparison of node A with the probe replica and mirrors the pair's current into two NMOS sinks. One sinks 15 times the pair current from G, which breaks the zero-current state because it is three times the second-stage pull-up at zero core current. The other sinks twice the pair current from node B, which the amplifier reads as a request for more current while the pnps are still off. Both fade together as PROBE passes A, so the amplifier is already pulling G down when the kick goes, and nothing switches. Wake-up from PD settles in 4.6 to 6.9 us at the three corners, and in at most 7.2 us over 30 mismatch samples at ss and ff (CI run of the README, extracted core).
 
 ## Start-up sinks leaked at the operating point
 
@@ -30,7 +30,7 @@ With a 1.2 pF Miller capacitor the loop crossed at 0.9 MHz and PSRR at 10 kHz wa
 
 The bias is now a resistor floor of 0.3 uA plus 1.5 uA mirrored from one core unit (netlist `otabias.spice`). The core current moves only with the resistor corner, and its weak-inversion pair then has nearly the same gm at every corner, so the tail is 5.2 uA at ss, 6.6 uA at tt and 8.5 uA at ff, against 3.2 uA and 4.9 uA at ss and tt before. The floor keeps the amplifier running at zero core current, which the start-up needs.
 
-That alone gained 1 dB at ss. Splitting the supply between blocks showed why: at 10 kHz the ladder alone gave 45.7 dB at ss, as much as the loop-limited term of the mirror (44.2 dB). The ripple reaches the taps through the junctions of the PMOS switches on their VDD well and through the gates on the bit-line complements, which the inverters drive from VDD, into a tap resistance of up to 300 kohm. The tree carries no DC current, so the switches were narrowed from 3 um to 1 um, which moved the ladder's term to 54.9 dB. PSRR at 10 kHz is now 46.3 dB at ss, 48.2 dB at tt and 48.8 dB at ff on the schematic (`signoff sim signoff/wakeref.toml psrr`), with phase margin of 70.6 to 81.7 degrees and gain margin of at least 6.3 dB (`make poles`).
+That alone gained 1 dB at ss. Splitting the supply between blocks showed why: at 10 kHz the ladder alone gave 45.7 dB at ss, as much as the loop-limited term of the mirror (44.2 dB). The ripple reaches the taps through the junctions of the PMOS switches on their VDD well and through the gates on the bit-line complements, which the inverters drive from VDD, into a tap resistance of up to 300 kohm. The tree carries no DC current, so the switches were narrowed from 3 um to 1 um, which moved the ladder's term to 54.9 dB. PSRR at 10 kHz is now 46.3 dB at ss, 48.2 dB at tt and 48.8 dB at ff on the schematic (`signoff sim signoff/wakeref.toml psrr`), with phase margin of 70.6 to 81.7 degrees and gain margin of at least 6.3 dB (`make poles`). Cc was then raised from 0.30 pF to 0.34 pF for gain margin (design review, finding 15), and the CI run of the README gives 45.3 dB at ss, 47.3 dB at tt and 48.0 dB at ff on the extracted core.
 
 ## Gain margin of the loop
 
