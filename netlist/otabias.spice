@@ -3,7 +3,7 @@
 .subckt otabias VBP IB PDB GND
 
 * Floor from a resistor, so the amplifier runs at zero core current
-XRB VBP NB GND sky130_fd_pr__res_high_po w=0.35 l={l_rb} $ narrow to keep a 2 Mohm body short
+XRB VBP NB GND sky130_fd_pr__res_high_po w=0.35 l={l_rb} $ narrow to keep a 4 Mohm body short
 XMSW NB PDB GND GND sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Core share from one mirror unit
