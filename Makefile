@@ -8,7 +8,7 @@ SEED ?=
 BENCH ?= wake
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder gds layout sim trim wake codes poles crossings test signoff clean
+.PHONY: all size ladder gds layout sim trim wake codes poles crossings model records test signoff clean
 
 all: size
 
@@ -52,6 +52,19 @@ poles: gds
 # Short benches at the crossings of process, passives, temperature and supply, two runs at a time
 crossings:
 	$(PYTHON) -m wakeref.crossings
+
+# Verilog-A model fitted from block runs of one corner, against the transistors
+model: gds
+	rm -rf build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/wakeref_model.mod build/model/wakeref_$(CORNER).mod
+
+# Long records with the typical model: trim over temperature for a population, supply and code
+build/model/wakeref_tt.mod:
+	$(MAKE) model CORNER=tt
+
+records: build/model/wakeref_tt.mod
+	$(PYTHON) -m wakeref.records build/model/wakeref_tt.mod
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-"""Command benches: trim, temperature coefficient, whole macro"""
+"""Command benches: trim, temperature coefficient, whole macro, model"""
 
 import argparse
 import os
@@ -141,6 +141,12 @@ def run_whole():
     print(f"error_mv = {trim.error_mv(final):.4f}")
 
 
+def run_model():
+    """Model fitted from block runs, against the transistors over temperature."""
+    from wakeref import model
+    model.report(*model.compare())
+
+
 def plain_deck(path, environ=None):
     """Output of a plain bench deck run with the kit's models of one corner, and the folder it ran in."""
     head, folder, vdd = setting(top=False, environ=environ)
@@ -161,7 +167,7 @@ def run_deck(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wakeref.bench")
-    parser.add_argument("bench", choices=("trim", "tc", "whole", "deck"))
+    parser.add_argument("bench", choices=("trim", "tc", "whole", "model", "deck"))
     parser.add_argument("deck", nargs="?", help="the deck, for the bench deck")
     args = parser.parse_args(argv)
     if args.bench == "deck" and not args.deck:
@@ -170,7 +176,7 @@ def main(argv=None):
         if args.bench == "deck":
             run_deck(args.deck)
         else:
-            {"trim": run_trim, "tc": run_tc, "whole": run_whole}[args.bench]()
+            {"trim": run_trim, "tc": run_tc, "whole": run_whole, "model": run_model}[args.bench]()
     except (trim.TrimError, ngspice.SimulationError, tcbox.TcError, RuntimeError, ValueError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)
         return 1
