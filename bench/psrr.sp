@@ -25,6 +25,7 @@ if abs(vref_op - 0.6) < 0.05
   let rejection = -db(v(vref))
   meas ac psrr_10k_db find rejection at=10k
   meas ac psrr_dc_db find rejection at=1
+  wrdata psrr.txt v(vref)
 else
   echo "operating point VREF out of the 0.6 V +- 50 mV window, no figure"
 end
