@@ -6,9 +6,10 @@ TEMP ?=
 VDD ?=
 SEED ?=
 BENCH ?= wake
+SIM ?=
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder gds layout sim trim wake codes poles crossings test signoff clean
+.PHONY: all size ladder gds layout sim trim wake codes poles crossings datasheet test signoff clean
 
 all: size
 
@@ -52,6 +53,22 @@ poles: gds
 # Short benches at the crossings of process, passives, temperature and supply, two runs at a time
 crossings:
 	$(PYTHON) -m wakeref.crossings
+
+# Datasheet from the sign-off run, which is made first only if it is missing
+datasheet: build/datasheet/vref_codes.txt
+	@if [ ! -f build/signoff/wakeref/report.json ]; then \
+	  echo "datasheet: no sign-off run in build/signoff/wakeref, running signoff run $(CONFIG)"; \
+	  $(MAKE) gds || exit 1; \
+	  signoff run $(CONFIG); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	fi
+	$(PYTHON) -m wakeref.datasheet $(foreach folder,$(SIM),--sim $(folder))
+
+# VREF at every trim code, whole macro at tt
+build/datasheet/vref_codes.txt: bench/vref_codes.sp $(wildcard netlist/*.spice)
+	mkdir -p build/datasheet
+	CORNER=tt $(PYTHON) -m wakeref.bench deck bench/vref_codes.sp > $@.tmp
+	mv $@.tmp $@
 
 test:
 	$(PYTHON) -m pytest -q tests

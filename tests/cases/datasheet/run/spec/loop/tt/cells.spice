@@ -1,0 +1,8 @@
+* The cells of bench loop
+* qarray, extracted by Magic
+.subckt qarray EA EB GND
+.ends qarray
+
+* bgres
+.subckt bgres A B EB GND
+.ends bgres
