@@ -400,12 +400,18 @@ def netlist_label(folders):
     return labels.pop()
 
 
-def origin_text(origins, verdict, revision):
+def source_sentence(bench, origins, folders, verdict, revision):
+    """Where the data of a curve comes from, and on which netlist."""
     sims = sorted(origin for origin in origins if origin != "sign-off run")
-    parts = [f"sign-off run ({verdict})"] if "sign-off run" in origins else []
+    parts = [f"the sign-off run ({verdict})"] if "sign-off run" in origins else []
     if sims:
-        parts.append(f"signoff sim in {', '.join(sims)}")
-    return f"{' and '.join(parts)}, revision {revision}"
+        parts.append(f"signoff sim ({', '.join(sims)})")
+    return (f"From the {bench} bench of {' and '.join(parts)}, written at revision {revision}, "
+            f"{netlist_label(folders)}.")
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def corner_names(config):
@@ -413,7 +419,7 @@ def corner_names(config):
 
 
 def tc_data(runs, config):
-    curves = {}
+    traces = {}
     folders, origins = [], set()
     for corner in corner_names(config):
         folder, origin = runs.folder("tc", corner, "sweep.log")
@@ -446,13 +452,13 @@ def tc_data(runs, config):
         if not code:
             raise DatasheetError(f"{shown(folder / 'command.log')} has no figure code")
         order = sorted(temps, key=temps.get)
-        curves[corner] = (int(number(code[1], shown(folder / "command.log"))),
+        traces[corner] = (int(number(code[1], shown(folder / "command.log"))),
                           np.array([temps[name] for name in order]), np.array([volts[name] for name in order]))
-    return curves, folders, origins
+    return traces, folders, origins
 
 
 def psrr_data(runs, config):
-    curves, folders, origins = {}, [], set()
+    traces, folders, origins = {}, [], set()
     for corner in corner_names(config):
         folder, origin = runs.folder("psrr", corner, "psrr.txt")
         folders.append(folder)
@@ -461,12 +467,12 @@ def psrr_data(runs, config):
         gain = np.hypot(data[:, 1], data[:, 2])
         if np.any(gain <= 0):
             raise DatasheetError(f"{shown(folder / 'psrr.txt')}: the supply gain is zero at some frequency")
-        curves[corner] = (data[:, 0], -20 * np.log10(gain))
-    return curves, folders, origins
+        traces[corner] = (data[:, 0], -20 * np.log10(gain))
+    return traces, folders, origins
 
 
 def loop_data(runs, config):
-    curves, folders, origins = {}, [], set()
+    traces, folders, origins = {}, [], set()
     for corner in corner_names(config):
         folder, origin = runs.folder("loop", corner, "loop_gain.txt")
         folders.append(folder)
@@ -475,12 +481,12 @@ def loop_data(runs, config):
             freq, ratio = loopfit.read(folder / "loop_gain.txt")
         except loopfit.FitError as problem:
             raise DatasheetError(str(problem)) from None
-        curves[corner] = (freq, *loopfit.bode(ratio))
-    return curves, folders, origins
+        traces[corner] = (freq, *loopfit.bode(ratio))
+    return traces, folders, origins
 
 
 def wake_data(runs, config):
-    curves, folders, origins = {}, [], set()
+    traces, folders, origins = {}, [], set()
     supplies = {corner["name"]: corner["vdd"] for corner in config.corners}
     for corner in corner_names(config):
         folder, origin = runs.folder("wake", corner, "wake.txt")
@@ -493,8 +499,8 @@ def wake_data(runs, config):
             start = settle.crossing(time, columns[1], supplies[corner] / 2, falling=True)
         except settle.SettleError as problem:
             raise DatasheetError(f"{shown(folder / 'wake.txt')}: {problem}") from None
-        curves[corner] = (time, columns[0], start)
-    return curves, folders, origins
+        traces[corner] = (time, columns[0], start)
+    return traces, folders, origins
 
 
 def codes_data(path):
@@ -545,9 +551,9 @@ def new_figure(rows=1):
     return figure, axes
 
 
-def draw_tc(curves):
+def draw_tc(traces):
     figure, axis = new_figure()
-    for corner, (code, temps, volts) in curves.items():
+    for corner, (code, temps, volts) in traces.items():
         axis.plot(temps, volts * 1e3, "o-", color=COLOURS.get(corner), label=f"{corner}, code {code}")
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("VREF (mV)")
@@ -555,9 +561,9 @@ def draw_tc(curves):
     return figure
 
 
-def draw_psrr(curves, floor):
+def draw_psrr(traces, floor):
     figure, axis = new_figure()
-    for corner, (freq, rejection) in curves.items():
+    for corner, (freq, rejection) in traces.items():
         axis.semilogx(freq, rejection, color=COLOURS.get(corner), label=corner)
     if floor is not None:
         axis.plot([10e3], [floor], "kv", label=f"limit at 10 kHz, {floor:g} dB")
@@ -567,9 +573,9 @@ def draw_psrr(curves, floor):
     return figure
 
 
-def draw_loop(curves):
+def draw_loop(traces):
     figure, (gain_axis, phase_axis) = new_figure(2)
-    for corner, (freq, gain, phase) in curves.items():
+    for corner, (freq, gain, phase) in traces.items():
         gain_axis.semilogx(freq, gain, color=COLOURS.get(corner), label=corner)
         phase_axis.semilogx(freq, phase, color=COLOURS.get(corner), label=corner)
     gain_axis.axhline(0, color="k", linewidth=0.8)
@@ -581,14 +587,14 @@ def draw_loop(curves):
     return figure
 
 
-def draw_wake(curves):
+def draw_wake(traces):
     figure, axis = new_figure()
     end = 0
-    for corner, (time, vref, start) in curves.items():
+    for corner, (time, vref, start) in traces.items():
         axis.plot(time * 1e6, vref, color=COLOURS.get(corner), label=corner)
         axis.axvline(start * 1e6, color=COLOURS.get(corner), linestyle=":", linewidth=0.8)
         end = max(end, start * 1e6 + 20)
-    axis.set_xlim(0, min(end, max(time[-1] * 1e6 for time, _, _ in curves.values())))
+    axis.set_xlim(0, min(end, max(time[-1] * 1e6 for time, _, _ in traces.values())))
     axis.set_xlabel("Time (us), PD falls at the dotted line")
     axis.set_ylabel("VREF (V)")
     axis.legend()
@@ -619,38 +625,39 @@ def curves(run, sims, codes_path, config, lines, verdict, revision):
     """Read the data of every plot and return the plots, before any file is written."""
     runs = Runs(run, sims)
     result = []
-    names = ", ".join(corner_names(config))
+    names = listing(corner_names(config))
 
     data, folders, origins = tc_data(runs, config)
-    result.append(Curve("tc", f"VREF over temperature at {names}, code set at 27 C (tc bench, "
-                        f"{origin_text(origins, verdict, revision)}, {netlist_label(folders)}).",
+    result.append(Curve("tc", f"VREF over temperature at {names}, with the code set at 27 C. "
+                        + source_sentence("tc", origins, folders, verdict, revision),
                         lambda data=data: draw_tc(data)))
 
     floor = next((spec.low for spec in config.specs if spec.figure == "psrr.psrr_10k_db"), None)
     data, folders, origins = psrr_data(runs, config)
-    result.append(Curve("psrr", f"PSRR from VDD to VREF at {names}, code 16 (psrr bench, "
-                        f"{origin_text(origins, verdict, revision)}, {netlist_label(folders)}).",
+    result.append(Curve("psrr", f"PSRR from VDD to VREF at {names}, code 16. "
+                        + source_sentence("psrr", origins, folders, verdict, revision),
                         lambda data=data: draw_psrr(data, floor)))
 
     data, folders, origins = loop_data(runs, config)
-    result.append(Curve("loop", f"Return ratio of the reference loop, broken at the amplifier output, at {names} "
-                        f"(loop bench, {origin_text(origins, verdict, revision)}, {netlist_label(folders)}).",
+    result.append(Curve("loop", f"Return ratio of the reference loop, broken at the amplifier output, at {names}. "
+                        + source_sentence("loop", origins, folders, verdict, revision),
                         lambda data=data: draw_loop(data)))
 
     data, folders, origins = wake_data(runs, config)
-    result.append(Curve("wake", f"Wake-up from PD falling at {names}, code 16, 2 pF load (wake bench, "
-                        f"{origin_text(origins, verdict, revision)}, {netlist_label(folders)}).",
+    result.append(Curve("wake", f"Wake-up from PD falling at {names}, code 16, 2 pF load. "
+                        + source_sentence("wake", origins, folders, verdict, revision),
                         lambda data=data: draw_wake(data)))
 
     codes, volts = codes_data(codes_path)
-    result.append(Curve("codes", f"VREF against trim code at tt on the whole macro (bench/vref_codes.sp through "
-                        f"python3 -m wakeref.bench deck, not part of the sign-off run, revision {revision}, schematic).",
-                        lambda: draw_codes(codes, volts, 0.6)))
+    result.append(Curve("codes", "VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp "
+                        f"through python3 -m wakeref.bench deck, outside the sign-off run, written at revision {revision}, "
+                        "schematic.", lambda: draw_codes(codes, volts, 0.6)))
 
     errors, sigma, row, folders = spread_data(run, config, lines)
-    result.append(Curve("untrimmed", f"Untrimmed VREF error of the {len(errors)} mismatch samples at tt, 27 C, "
-                        f"sigma from row {row} (trim bench, sign-off run ({verdict}), revision {revision}, "
-                        f"{netlist_label(folders)}).", lambda: draw_spread(errors, sigma)))
+    result.append(Curve("untrimmed", f"Untrimmed VREF of the {len(errors)} mismatch samples at tt and 27 C, "
+                        f"with the sigma of row {row}. "
+                        + source_sentence("trim", {"sign-off run"}, folders, verdict, revision),
+                        lambda: draw_spread(errors, sigma)))
     return result, runs.used_sims
 
 
@@ -725,8 +732,9 @@ def document(config, config_path, lines, report, plots, used_sims, revision, run
     text += ["wakeref is a sub-1 V Banba bandgap voltage reference hard macro in SKY130. It delivers 0.600 V, "
              "trimmed at 27 C, into a 2 pF load. You hold PD high to power it down, which clamps VREF to GND, "
              "and pull PD low to wake it up. The 5-bit trim code is found from one measurement of VREF at the "
-             "mid code 16, at 27 C: `python3 -m wakeref.trim --log LOG` reads that figure from the log and "
-             "prints the code, which you then drive on TRIM4 to TRIM0.", ""]
+             "mid code 16 at 27 C. The trim procedure in wakeref/trim.py (`python3 -m wakeref.trim --log LOG`) "
+             "reads that figure from an ngspice log and prints the code, which you then drive on TRIM4 to "
+             "TRIM0.", ""]
 
     text += ["## Pins", "", *pin_table(readme), ""]
 
@@ -768,7 +776,7 @@ def document(config, config_path, lines, report, plots, used_sims, revision, run
     if used_sims:
         notes.append(f"- The sign-off run holds no data file for the {', '.join(sorted(used_sims))} curve, "
                      "so that curve is taken from signoff sim at the same revision, as its caption says.")
-    notes.append(f"- The trim-code curve is simulated outside the sign-off run, on the schematic, because no "
+    notes.append("- The trim-code curve is simulated outside the sign-off run, on the schematic, because no "
                  "sign-off bench sweeps the code.")
     text += [*notes, ""]
 
