@@ -6,9 +6,10 @@ TEMP ?=
 VDD ?=
 SEED ?=
 BENCH ?= wake
+SIM ?=
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder gds layout sim trim wake codes poles crossings model records test signoff clean
+.PHONY: all size ladder gds layout sim trim wake codes poles crossings model records datasheet test signoff clean
 
 all: size
 
@@ -65,6 +66,22 @@ build/model/wakeref_tt.mod:
 
 records: build/model/wakeref_tt.mod
 	$(PYTHON) -m wakeref.records build/model/wakeref_tt.mod
+
+# Datasheet from the sign-off run, which is made first only if it is missing
+datasheet: build/datasheet/vref_codes.txt
+	@if [ ! -f build/signoff/wakeref/report.json ]; then \
+	  echo "datasheet: no sign-off run in build/signoff/wakeref, running signoff run $(CONFIG)"; \
+	  $(MAKE) gds || exit 1; \
+	  signoff run $(CONFIG); status=$$?; \
+	  if [ $$status -gt 1 ]; then exit $$status; fi; \
+	fi
+	$(PYTHON) -m wakeref.datasheet $(foreach folder,$(SIM),--sim $(folder))
+
+# VREF at every trim code, whole macro at tt
+build/datasheet/vref_codes.txt: bench/vref_codes.sp $(wildcard netlist/*.spice)
+	mkdir -p build/datasheet
+	CORNER=tt $(PYTHON) -m wakeref.bench deck bench/vref_codes.sp > $@.tmp
+	mv $@.tmp $@
 
 test:
 	$(PYTHON) -m pytest -q tests
