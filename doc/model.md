@@ -1,0 +1,94 @@
+# Behavioural model
+
+`model/wakeref.va` is a Verilog-A model of the macro with the same pins and pin order as the subcircuit `wakeref` (VREF, PD, TRIM4 to TRIM0, VDD, GND). It is built with OpenVAF and loaded into ngspice with `pre_osdi`. You use it where a transistor run is too long, for example in a system simulation or in the long records below.
+
+The model computes VREF from the core's own equations. Each branch carries a PTAT current ΔVBE/R1, forced by the amplifier across R1, plus a CTAT current VBE/R2. The output copy MO scales the branch current into R3, and the code sets the ladder's tap:
+
+```
+I_E     = (ΔVBE(T) + vos) / R1(T)
+VBE     = vg0 − (vg0 − vbe0)·T/Tnom − xti·VT·ln(T/Tnom) + nf·VT·ln(I_E/i0)
+I_BR    = I_E + VBE / R2(T)
+VREF    = ratio(T, VDD) · I_BR · R3(T) · (tap16 + tapstep·(code − 16))
+```
+
+ΔVBE, R1, R2, R3 and the copy ratio are quadratic in T − Tnom, and the copy ratio carries the macro's line sensitivity as a quadratic term in VDD − vnom. The code is read from the trim pins with a smooth threshold at VDD/2.
+
+The wake-up is continuous in time, because OpenVAF has no event functions. PD and a supply-good term (VDD above `vddon`) give an enable. A first-order internal state with the time constant tdelay/ln 2 follows the enable, and the core is released smoothly when that state passes one half, which sets the start-up delay. The target then settles through one internal pole (`tau`) and the tap resistance `rout` into the load. With PD high the output is pulled to GND through `rout`, and the supply draws `ipd`; when enabled it draws `iq`.
+
+## Parameters
+
+Every parameter but `vddon` and `vos` is fitted at one corner from transistor runs that the model bench makes itself, at the same corner and through the same netlists as the sign-off run (the amplifier and the pnp array as their extraction, the other blocks as schematic).
+
+| Parameters | Meaning | Fitted from |
+|---|---|---|
+| vg0, vbe0, xti | VBE of Q1 at i0 = 2 uA over temperature | `qarray` with 2 uA forced into each emitter node, −7.5 to 112.5 C |
+| nf | emission coefficient | `qarray` at 2 uA and 4 uA |
+| dvbe0, dvbe1, dvbe2 | ΔVBE of Q1 against the eight Q2 units at equal currents | `qarray` at 2 uA, over temperature |
+| r1, r2 with tc1, tc2 | R1 and one R2 string | `bgres` with its nodes held at 0.65 V and 0.596 V (the body has no measurable voltage coefficient) |
+| r3 with tc1, tc2 | total resistance of the ladder | `ladder` at code 16 with 2.3 uA into TOP |
+| tap16, tapstep | tap ratio at code 16 and its step | `ladder` at every code, 27 C |
+| ratio with tc1, tc2 | output copy MO against the two MA units | `mirror` with node A held at the model's VBE and sunk by the model's branch current, G servoed, TOP into the ladder |
+| ratiov1, ratiov2 | line sensitivity of VREF | whole macro, supply stepped slowly to 1.98 V, 1.62 V and 1.80 V after the wake-up |
+| tdelay, tau, iq, ipd | start-up delay, loop pole, supply current | whole macro, wake-up from PD as in `bench/wake.sp` |
+| rout | tap resistance | tap16 · r3 |
+| vos | amplifier input offset, B against A | zero when fitted; the long records draw it |
+| vddon | supply at which the core is enabled | not fitted, 1.2 V |
+
+The fit temperatures lie between the comparison temperatures, so the comparison uses no point that the fit saw.
+
+## Model against transistors
+
+The model bench (`python3 -m wakeref.bench model`, the bench `model` of `signoff/wakeref.toml`) fits the parameters, compiles the model into its run folder, sets the code at 27 C on the transistors with the trim procedure, sweeps the transistors from 0 to 110 C at that code, runs the compiled model at the same code and temperatures, and prints `track_mv`, the largest difference. It also prints the wake-up time of the transistors and of the model. The fitted model card is left in the run folder as `wakeref_model.mod`.
+
+You run it at one corner with
+
+```
+make model CORNER=tt
+```
+
+which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
+
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on the revision that added the model (the extracted core and schematic blocks, as in the sign-off run):
+
+| Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
+|---|---|---|---|---|---|
+| tt | 14 | 0.366 mV | 110 C | 5.94 us | 5.53 us |
+| ss | 15 | 0.298 mV | 0 C | 6.87 us | 6.35 us |
+| ff | 13 | 0.854 mV | 110 C | 4.64 us | 4.27 us |
+
+The model reads low at 110 C at ff. Leakage into the core nodes and the start-up pair's residual current, which grow fastest there, are not in the model. The model's wake-up is 7 to 8 % faster than the transistors' to the 3 mV band, because a delayed two-pole settling does not follow the slow end of the transistors' approach exactly.
+
+## Long records
+
+The long records run the typical model card. You make them with
+
+```
+make records
+```
+
+which runs `make model CORNER=tt` first if `build/model/wakeref_tt.mod` is missing and then `python3 -m wakeref.records build/model/wakeref_tt.mod`. It needs the sign-off run's `build/signoff/wakeref/spec/values.csv`, from which it reads the untrimmed sigma of the 30 mismatch samples (row untrimmed_sigma). It takes about 5 s and writes the two plots in `doc/model/`.
+
+### Trim over temperature, 1,000 draws
+
+The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The whole spread is put into the offset, which is the pessimistic choice, because an offset moves the PTAT share of VREF and a trim of the ladder's ratio cannot remove it over temperature. A spread of gain (R3, the copy ratio, the tap) is removed exactly by the trim. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
+
+Results with the card of the typical `make model` run above and the untrimmed sigma of 8.96 mV from the CI sign-off run of revision b0afccc (the same circuit):
+
+| Figure | Value |
+|---|---|
+| Offset sigma drawn | 1.685 mV (1.675 mV asked) |
+| Untrimmed sigma of the draws | 9.02 mV |
+| Codes used | 4 to 26 |
+| Error after trim at 27 C | −1.33 mV worst, 0.76 mV sigma |
+| TC after trim, box method | median 22.9 ppm/C, 99th percentile 25.2 ppm/C, worst 26.1 ppm/C |
+| Draws above 35 ppm/C (stretch) or 70 ppm/C (limit) | none |
+
+![Trimmed TC and error after trim of 1,000 draws](model/trim_population.png)
+
+### Supply and code at three temperatures
+
+At code 16, VREF moves by 0.159 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at 110 C and 1.62 V (the crossings record), so the model reads optimistic there. The code steps are 2.610 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
+
+![VREF over supply and over code at 0, 27 and 110 C](model/supply_code.png)
+
+No record failed.
