@@ -51,7 +51,7 @@ The plan of the macro was reviewed before design work by reading and hand analys
      - On the 1 ms ramp at ff, VDD still rises 0.32 V after 1.62 V, which needs 41 dB of DC rejection.
      - minor
      - DC rejection from the two-stage loop gain, with MO matched to MA in length.
-     - psrr_dc and wake_ramp_1ms at every corner. At 110 C and 1.62 V the crossings give 48.3 dB (the crossings record), which still covers the 41 dB that this case needs.
+     - psrr_dc and wake_ramp_1ms at every corner. At 110 C and 1.62 V the crossings give 56.0 dB with the cascoded mirror units (the crossings record), which covers the 41 dB that this case needs.
    * - 9
      - A res_high_po head of 718 Ω at 0.35 um is more than one tap segment.
      - minor

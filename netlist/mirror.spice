@@ -2,21 +2,31 @@
 .include sizes.spice
 .subckt mirror G A B TOP PROBE IB PDB VDD GND
 
+* Cascodes of MA, MB and MO, gates on GND and wells on their sources
+* Each regular-Vt cascode runs in weak inversion and holds its unit's drain at its own VSG (0.76 to 1.02 V),
+* above A and TOP at every crossing, so MO copies MA at the same drain voltage. MPROBE and MT have none,
+* because the start-up and the amplifier bias need no copy accuracy.
+
 * MA two units into node A
 XRA1 VDD sA1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
-XMA1 A G sA1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XMA1 cA1 G sA1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XCA1 A GND cA1 cA1 sky130_fd_pr__pfet_01v8 w={w_cas} l={l_cas} ad={0.29*w_cas} as={0.29*w_cas} pd={2*(w_cas+0.29)} ps={2*(w_cas+0.29)}
 XRA2 VDD sA2 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
-XMA2 A G sA2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XMA2 cA2 G sA2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XCA2 A GND cA2 cA2 sky130_fd_pr__pfet_01v8 w={w_cas} l={l_cas} ad={0.29*w_cas} as={0.29*w_cas} pd={2*(w_cas+0.29)} ps={2*(w_cas+0.29)}
 
 * MB two units into node B
 XRB1 VDD sB1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
-XMB1 B G sB1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XMB1 cB1 G sB1 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XCB1 B GND cB1 cB1 sky130_fd_pr__pfet_01v8 w={w_cas} l={l_cas} ad={0.29*w_cas} as={0.29*w_cas} pd={2*(w_cas+0.29)} ps={2*(w_cas+0.29)}
 XRB2 VDD sB2 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
-XMB2 B G sB2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XMB2 cB2 G sB2 VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XCB2 B GND cB2 cB2 sky130_fd_pr__pfet_01v8 w={w_cas} l={l_cas} ad={0.29*w_cas} as={0.29*w_cas} pd={2*(w_cas+0.29)} ps={2*(w_cas+0.29)}
 
 * MO one unit into the ladder, half the branch current
 XRO VDD sO GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
-XMO TOP G sO VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XMO cO G sO VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir} l={l_mir} ad={0.29*w_mir} as={0.29*w_mir} pd={2*(w_mir+0.29)} ps={2*(w_mir+0.29)}
+XCO TOP GND cO cO sky130_fd_pr__pfet_01v8 w={w_cas} l={l_cas} ad={0.29*w_cas} as={0.29*w_cas} pd={2*(w_cas+0.29)} ps={2*(w_cas+0.29)}
 
 * MPROBE one unit into the start-up replica
 XRP VDD sP GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}

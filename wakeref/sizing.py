@@ -17,8 +17,8 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 VDD = 1.8
 TEMP_K = 300.15
 UNIT_CURRENT = 2.28e-6
-PTAT_CURRENT = 2.097e-6
-R2_OVER_R1 = 11.04
+PTAT_CURRENT = 2.084e-6
+R2_OVER_R1 = 10.90
 DEGENERATION = 0.25
 BIAS_FLOOR = 0.3e-6
 BIAS_SHARE = 1.5e-6
@@ -33,6 +33,8 @@ REPLICA_SHARE = 0.8
 PAIR_AREA = 120.0
 PAIR_LENGTH = 2.0
 MIRROR_LENGTH = 3.0
+CASCODE_WIDTH = 16.0
+CASCODE_LENGTH = 0.5
 LOAD_LENGTH = 4.0
 BIAS_LENGTH = 2.0
 RES_WIDTH = 1.0
@@ -70,6 +72,8 @@ def sizes():
     put("w_mir", round(width, 2), f"gm/ID 6.5 at {UNIT_CURRENT * 1e6:g} uA, strong inversion for matching")
     put("l_mir", MIRROR_LENGTH, "matching and output resistance against gate load: longer puts the degeneration bypass near the crossover")
     put("l_deg", res_length(DEGENERATION / UNIT_CURRENT), f"{DEGENERATION:g} V of source degeneration")
+    put("w_cas", CASCODE_WIDTH, "regular-Vt cascode in weak inversion at one unit, gate on GND, VSG above A and TOP at every crossing")
+    put("l_cas", CASCODE_LENGTH, "short, so VSG stays low enough for the unit's own headroom at ss")
 
     # Amplifier input pair and load
     put("w_in", PAIR_AREA / PAIR_LENGTH, f"{PAIR_AREA:g} um2 a side for the offset")

@@ -58,7 +58,7 @@ The figures are from the CI run of this revision on a clean clone (`.ci/run`, `s
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code.
 
-The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.3 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.2 dB at every crossing, and PSRR at DC misses its stretch bar at 110 C and 1.62 V (48.3 dB), which stands in `signoff/pending`.
+The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.3 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
 
 What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, and the planted circuit and trim-decode faults. Until then the sign-off of the macro ends in SIGNOFF OPEN. The drawn core passes its own sign-off (`signoff run signoff/core.toml`, SIGNOFF PASS).
 

@@ -40,16 +40,24 @@ The fix shortens the mirror units to 3 um at the same W/L, which quarters their 
 
 ## Temperature coefficient
 
-With R2/R1 = 10 the trimmed VREF fell 9.3 mV from 0 C to 110 C (141 ppm/C). The ratio was raised to 10.96, and R1 and R2 were scaled so that the untrimmed VREF stays near 604 mV; the box-method figure was then 17 to 21 ppm/C at the three corners. With the 3 um mirror units the curve peaked at 45 C and the figure rose to 25 ppm/C at tt, most likely because the output copy MO sits at a different drain voltage from MA and MB, so its copy error, larger with the shorter units, moves with temperature; no run has separated that cause. The ratio is now 11.04, with the PTAT current at 2.097 uA so that the untrimmed VREF is 604.1 mV at tt; the box-method figure is 18.8 to 21.9 ppm/C (sign-off run of the README).
+With R2/R1 = 10 the trimmed VREF fell 9.3 mV from 0 C to 110 C (141 ppm/C). The ratio was raised to 10.96, and R1 and R2 were scaled so that the untrimmed VREF stays near 604 mV; the box-method figure was then 17 to 21 ppm/C at the three corners. With the 3 um mirror units the curve peaked at 45 C and the figure rose to 25 ppm/C at tt, most likely because the output copy MO sits at a different drain voltage from MA and MB, so its copy error, larger with the shorter units, moves with temperature; no run has separated that cause. The ratio was then raised to 11.04, with the PTAT current at 2.097 uA so that the untrimmed VREF stayed at 604.1 mV at tt, which gave 18.8 to 21.9 ppm/C (sign-off run of the README).
+
+The cascodes of the next note hold MO at the drain voltage of MA and MB, and the ratio went back to 10.90, with the PTAT current at 2.084 uA for the same 604.1 mV. The trimmed curve at tt is then symmetric (597.91 mV at 0 C, 597.95 mV at 110 C), and the box-method figure is 19.1 to 20.2 ppm/C at the three corners (`signoff sim signoff/wakeref.toml tc --corner C`) and 19.6 to 20.5 ppm/C at the crossings.
+
+## PSRR at DC at 110 C and 1.62 V
+
+The stretch bar of 55 dB at DC was met at the three corners but missed at the three crossings at 110 C and 1.62 V (48.3 dB at ff_hot_low, 50.7 dB at ss_low_rc, 50.9 dB at ff_high_rc). There MO, which feeds the ladder at TOP, had 0.1 V less across it than MA and MB, which feed A and B, and sat close enough to its knee that its current rose 505 ppm for a 0.1 V supply step against 200 ppm for MA. The loop corrects the current of MA and MB only, so the difference went straight to VREF.
+
+Every unit of MA, MB and MO now drives its node through a pfet_01v8 cascode (16 um by 0.5 um) with its gate on GND and its well on its source. In weak inversion its VSG (0.76 to 1.02 V over the crossings) sets the drain of each unit, so all five units see the same drain voltage. MO then follows MA to within 52 ppm for the same step, and PSRR at DC is 56.0 dB at ff_hot_low, 59.8 dB at ss_low_rc and 57.4 dB at ff_high_rc (`python3 -m wakeref.crossings`). The remaining error at ff_hot_low is the amplifier's input offset, which moves by −20 uV for the step (`bench/mirror_step.sp`), so any further gain must come from the amplifier. The cascodes take 1.3 to 1.8 degrees of phase margin and lower PSRR at DC at tt from 72.3 to 64.6 dB. The crossings record gives the figures of every crossing and the headroom of each device.
 
 ## Power-down leakage
 
-The power-down current is highest with ff transistors at 110 C and 1.98 V, where it is 61.4 nA against the 200 nA limit (`CORNER=ff python3 -m wakeref.bench deck bench/pd_paths.sp`). In power-down G and VBP are pulled to VDD, so every lvt PMOS on them sits at zero gate drive and leaks about 1 nA per micrometre of width. The paths are:
+The power-down current is highest with ff transistors at 110 C and 1.98 V, where it is 60.8 nA against the 200 nA limit (`CORNER=ff python3 -m wakeref.bench deck bench/pd_paths.sp`). In power-down G and VBP are pulled to VDD, so every lvt PMOS on them sits at zero gate drive and leaks about 1 nA per micrometre of width. The paths are:
 
 | Path | Current |
 |---|---|
 | Amplifier tail MP11, through the input pair into X, which MND1 holds at ground | 29.3 nA |
-| Six mirror units (MA1, MA2, MB1, MB2, MO, MPROBE) into A, B, TOP and PROBE | 18.5 nA |
+| Six mirror units (MA1, MA2, MB1, MB2, MO, MPROBE) into A, B, TOP and PROBE | 17.9 nA |
 | Start-up tail MC0, through the pair and the clamped sink diode | 6.5 nA |
 | Core-share unit MT into the otabias diode | 3.0 nA |
 | Pull-up MPD2 of VBP, sunk by the otabias mirror, which copies MT's leakage | 2.5 nA |
