@@ -69,7 +69,7 @@ CORNER=ff RES=low CAP=low TEMP=110 VDD=1.62 python3 -m wakeref.bench deck bench/
 
 MO now follows MA to within 52 ppm for the step (33 ppm at ff_hot_low), against 305 ppm before. What is left at ff_hot_low is the core current itself: the amplifier's input offset moves by −20 uV for the 0.1 V step, which moves MA and MO alike by about 200 ppm. A further gain there would have to come from the amplifier's own supply rejection, not from the mirror.
 
-The least headroom is in two places. MA1 has 0.12 V above its VDSAT at ss_cold_low, where the cascode's VSG is highest. The cascode of MO has 0.126 V across it at ff_high_rc, about four thermal voltages at 110 C, because TOP sits 0.09 V above A when hot. A die with a high untrimmed VREF raises TOP by the same fraction and eats into that margin, and no mismatch run of this deck has been made.
+The least headroom is in two places. MA1 has 0.12 V above its VDSAT at ss_cold_low, where the cascode's VSG is highest. The cascode of MO has 0.126 V across it at ff_high_rc, about four thermal voltages at 110 C, because TOP sits 0.09 V above A when hot. A die with a high untrimmed VREF raises TOP by the same fraction and eats into that margin. The two largest-offset mismatch samples of the sign-off run (seeds 17 and 25) at ff_high_rc leave the cascode of MO 0.124 V and 0.128 V, with a step rejection of 58.0 dB and 58.7 dB (`CORNER=ff RES=high CAP=high TEMP=110 VDD=1.62 SEED=17 python3 -m wakeref.bench deck bench/mirror_step.sp`, and the same with `SEED=25`). No other seeds were run.
 
 ## Placing the passive crossings
 

@@ -48,13 +48,13 @@ make model CORNER=tt
 
 which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
 
-The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on the revision that added the model (the extracted core and schematic blocks, as in the sign-off run):
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on the revision with the cascoded mirror units (the extracted core and schematic blocks, as in the sign-off run):
 
 | Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
 |---|---|---|---|---|---|
-| tt | 14 | 0.366 mV | 110 C | 5.94 us | 5.53 us |
-| ss | 15 | 0.298 mV | 0 C | 6.87 us | 6.35 us |
-| ff | 13 | 0.854 mV | 110 C | 4.64 us | 4.27 us |
+| tt | 14 | 0.359 mV | 110 C | 6.02 us | 5.60 us |
+| ss | 15 | 0.302 mV | 0 C | 6.97 us | 6.43 us |
+| ff | 13 | 0.847 mV | 110 C | 4.68 us | 4.30 us |
 
 The model reads low at 110 C at ff. Leakage into the core nodes and the start-up pair's residual current, which grow fastest there, are not in the model. The model's wake-up is 7 to 8 % faster than the transistors' to the 3 mV band, because a delayed two-pole settling does not follow the slow end of the transistors' approach exactly.
 
