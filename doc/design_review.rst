@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
+The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). The miss of the stretch bar on PSRR at DC at the hot, low-supply crossings was closed last (16). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,45 @@ The plan of the macro was reviewed before design work by reading and hand analys
    * - 15
      - The gain margin had little to spare: 6.3 dB at ff, and one mismatch sample (14) at ss transistors with low resistors, 0 C, 1.98 V fell to 5.97 dB. A larger Rz (4/gm6) raised the phase margin but lowered the gain margin to 6.1 dB at ff.
      - minor
-     - Cc from 0.30 pF to 0.34 pF. The gain margin on the extracted core is now 7.3 dB at ff, and that sample has 6.69 dB on the schematic, at a cost of about 0.6 dB of PSRR at 10 kHz.
+     - Cc from 0.30 pF to 0.34 pF, at a cost of about 0.6 dB of PSRR at 10 kHz. The gain margin on the extracted core is 7.0 dB at ff with the cascoded mirror units of finding 16, and that sample has 7.09 dB on the schematic.
      - ``make poles`` (extracted core) and the gain-margin column of ``make crossings``.
+   * - 16
+     - PSRR at DC was 48.3 dB at ff transistors with low passives, 110 C and 1.62 V, against the stretch bar of 55 dB. There MO had 0.1 V less across it than MA and MB and sat near its knee, so its current rose 505 ppm for a 0.1 V supply step against 200 ppm for MA, and the loop corrects MA and MB only.
+     - minor
+     - MA, MB and MO drive their nodes through pfet_01v8 cascodes (16/0.5 um) with the gate on GND and the well on the source, so every unit sees the cascode's VSG at its drain. R2/R1 went from 11.04 to 10.90 to keep the trimmed curve centred. PSRR at DC is now at least 56.0 dB at every crossing.
+     - ``make crossings`` (PSRR DC column), and ``bench/mirror_step.sp`` through ``python3 -m wakeref.bench deck`` for the headroom of each unit and cascode, also with the largest-offset seeds 17 and 25 at ff transistors with high passives, 110 C and 1.62 V (the crossings record). psrr_dc at every corner on the extracted core.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the CI sign-off runs of the README (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 12 40
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure with the fault (limit)
+   * - One Q2 unit left out of the hand-typed list of the layout script, so the array is 1:7
+     - ``layout_missing_q2.patch``
+     - qarray_dvbe
+     - 50.94 to 50.98 mV at tt, ss and ff (52.5 to 56.5 mV)
+   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.085 pF
+     - ``miller_cap_quarter.patch``
+     - loop_pm
+     - −11.3, 13.1 and −23.9 degrees at tt, ss and ff (at least 50)
+   * - R1 instanced at the unit length of R2, so R2/R1 is 10.0 and the model's R1 moves by 9.1 %
+     - ``r1_length_of_r2.patch``
+     - tc
+     - 132.5, 132.0 and 130.9 ppm/C at tt, ss and ff (at most 70)
+   * - Trim code formula with its ratio upside down, V16/0.6 instead of 0.6/V16
+     - ``trim_ratio_inverted.patch``
+     - vref_trimmed
+     - 9.36, 5.54 and 15.49 mV at tt, ss and ff (±2 mV)
+
+A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at a tenth of its length, the extracted core still has 60.8, 66.3 and 57.6 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy), because the crossover lies far below gm6/Cc, so the lost left half-plane zero costs 15 to 17 degrees and the right half-plane zero only a few. The R1 fault leaves vref_trimmed met (600.2, 599.1 and 601.1 mV at codes 24, 24 and 23), because the trim absorbs the fall of V16, which is why it is aimed at tc.
 
 Loop poles and zeros
 --------------------
@@ -106,27 +143,27 @@ Loop poles and zeros
      - Zeros at G
    * - tt, 1.8 V, 27 C
      - 67.6 dB
-     - 3.98 MHz
-     - 79.5 deg
-     - 9.63 MHz
-     - 8.3 dB
-     - 5.13 MHz; pair 9.81 MHz Q 0.78; pair 27.7 MHz Q 0.70
-     - 124 kHz; 7.78 MHz; 14.8 MHz; 25.7 MHz
+     - 3.99 MHz
+     - 77.8 deg
+     - 9.50 MHz
+     - 7.9 dB
+     - pair 10.6 MHz Q 0.70; pair 26.8 MHz Q 0.99
+     - 125 kHz; pair 24.3 MHz Q 0.85
    * - ss, 1.62 V, 0 C
-     - 66.9 dB
-     - 3.26 MHz
-     - 84.2 deg
-     - 8.79 MHz
-     - 9.9 dB
-     - 6.65 MHz; pair 23.2 MHz Q 0.66
-     - 104 kHz; 36.6 MHz
+     - 66.7 dB
+     - 3.21 MHz
+     - 83.1 deg
+     - 8.57 MHz
+     - 9.5 dB
+     - 7.06 MHz; pair 23.0 MHz Q 0.61
+     - 105 kHz; 38.9 MHz
    * - ff, 1.98 V, 110 C
-     - 60.5 dB
-     - 4.22 MHz
-     - 74.7 deg
-     - 9.16 MHz
-     - 7.3 dB
-     - pair 9.97 MHz Q 0.96; pair 17.3 MHz Q 0.77
-     - 304 kHz; pair 14.6 MHz Q 0.98
+     - 60.6 dB
+     - 4.23 MHz
+     - 72.8 deg
+     - 9.02 MHz
+     - 7.0 dB
+     - pair 9.47 MHz Q 1.02; pair 18.0 MHz Q 0.73
+     - 305 kHz; pair 14.4 MHz Q 0.90
 
-The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38 kohm, by the sizing at 4.5 uA) against Cc of 0.34 pF, which puts the Miller zero at gm6/(2 Cc), about 19 MHz in the left half-plane with gm6 of 83 uS at tt from the operating point, by design; the fit of the impedance at G does not show it separately. With Cc at 0.30 pF the extracted core gave 75.6, 81.0 and 70.4 degrees and 7.5, 9.1 and 6.4 dB, and a mismatch sample at ss transistors with low resistors, 0 C and 1.98 V fell to 5.97 dB, so Cc was raised to 0.34 pF (finding 15). That sample now has 6.69 dB on the schematic. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38 kohm, by the sizing at 4.5 uA) against Cc of 0.34 pF, which puts the Miller zero at gm6/(2 Cc), about 19 MHz in the left half-plane with gm6 of 83 uS at tt from the operating point, by design; the fit of the impedance at G does not show it separately. With Cc at 0.30 pF the extracted core gave 75.6, 81.0 and 70.4 degrees and 7.5, 9.1 and 6.4 dB, and a mismatch sample at ss transistors with low resistors, 0 C and 1.98 V fell to 5.97 dB, so Cc was raised to 0.34 pF (finding 15). That sample now has 7.09 dB on the schematic (``CORNER=ss RES=low CAP=low TEMP=0 VDD=1.98 SEED=14 python3 -m wakeref.bench deck bench/loop.sp``, then ``python3 -m wakeref.loopfit`` on its folder). Before the mirror units were cascoded (finding 16) the table read 79.5, 84.2 and 74.7 degrees and 8.3, 9.9 and 7.3 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.

@@ -56,7 +56,8 @@ def test_row_labels(tmp_path):
     model = cells(text, "model_track")
     print(f"datasheet test: model row {model}")
     assert model[2:5] == [datasheet.DASH] * 3
-    assert model[7:] == ["not measured", "model against transistors"]
+    assert model[7] == "not measured"
+    assert model[8].startswith("model against the transistors, ") and "schematic" in model[8]
     assert "model bench does not exist yet" in text
 
     spread = cells(text, "untrimmed_sigma")

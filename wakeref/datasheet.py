@@ -188,7 +188,7 @@ def transistor_source(config):
 
 def source_of(spec, config):
     if spec.figure.startswith("model."):
-        return "model against transistors"
+        return f"model against the transistors, {transistor_source(config)}"
     return transistor_source(config)
 
 

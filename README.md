@@ -34,33 +34,35 @@ The subcircuit is `wakeref VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD GND` in `ne
 
 ## Results
 
-The figures are from the CI run of this revision on a clean clone (`.ci/run`, `signoff run signoff/wakeref.toml`), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). In every run the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks (core resistors, mirror, amplifier bias, ladder, start-up) are schematic with estimated wire loads. The sign-off tool labels such rows "met on the schematic" because part of the netlist is schematic, and its note names the schematic blocks.
+The figures are from the CI run of revision 6a86a4d on a clean clone (`.ci/run`, `signoff run signoff/wakeref.toml`, which ended in SIGNOFF PASS), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). Later revisions changed only documents, the comments of the fault patches and the wording of one datasheet column. In every run the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks (core resistors, mirror, amplifier bias, ladder, start-up) are schematic with estimated wire loads. The sign-off tool labels such rows "met on the schematic" because part of the netlist is schematic, and its note names the schematic blocks.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| VREF error after trim, 30 mismatch samples | ±2 mV | −1.38 mV, untrimmed sigma 8.96 mV | tt, sample 28 | extracted core |
-| VREF error after trim, every corner | ±2 mV | −1.08 mV | tt | extracted core |
-| Whole macro through every mode | ±2 mV | −1.08 mV | tt | extracted core |
-| Temperature coefficient, box method | 70 ppm/C | 20.8 ppm/C | ss | extracted core |
-| Temperature coefficient at typical (stretch) | 35 ppm/C | 19.8 ppm/C | tt | extracted core |
-| PSRR at 10 kHz | 40 dB | 45.3 dB | ss | extracted core |
-| PSRR at DC (stretch) | 55 dB | 56.4 dB | ff | extracted core |
-| Loop phase margin, 2 pF | 50 deg | 74.7 deg | ff | extracted core |
-| Wake-up from PD falling | 20 us | 6.87 us | ss | extracted core |
-| Wake-up from PD falling, 30 mismatch samples at ss and ff (own row) | 20 us | 7.21 us | ss, sample 25 | extracted core |
-| Start-up on a 1 us ramp | 20 us | 3.90 us | ss | extracted core |
-| Start-up on a 1 us ramp, 30 mismatch samples at ss and ff (own row) | 20 us | 3.96 us | ss, sample 26 | extracted core |
+| VREF error after trim, 30 mismatch samples | ±2 mV | +1.25 mV, untrimmed sigma 9.24 mV | tt, sample 11 | extracted core |
+| VREF error after trim, every corner | ±2 mV | −1.10 mV | tt | extracted core |
+| Whole macro through every mode | ±2 mV | −1.10 mV | tt | extracted core |
+| Temperature coefficient, box method | 70 ppm/C | 20.2 ppm/C | ss | extracted core |
+| Temperature coefficient at typical (stretch) | 35 ppm/C | 19.7 ppm/C | tt | extracted core |
+| PSRR at 10 kHz | 40 dB | 45.1 dB | ss | extracted core |
+| PSRR at DC (stretch) | 55 dB | 58.4 dB | ff | extracted core |
+| Loop phase margin, 2 pF | 50 deg | 72.8 deg | ff | extracted core |
+| Wake-up from PD falling | 20 us | 6.97 us | ss | extracted core |
+| Wake-up from PD falling, 30 mismatch samples at ss and ff (own row) | 20 us | 7.35 us | ss, sample 27 | extracted core |
+| Start-up on a 1 us ramp | 20 us | 3.93 us | ss | extracted core |
+| Start-up on a 1 us ramp, 30 mismatch samples at ss and ff (own row) | 20 us | 4.01 us | ss, sample 15 | extracted core |
 | Start-up on a 1 ms ramp | 20 us | 0 us | settled before VDD reaches 1.62 V | extracted core |
 | Active current | 35 uA | 30.5 uA | tt | extracted core |
-| Power-down current | 200 nA | 61.2 nA | ff | extracted core |
-| Model against transistors | 1 mV | not measured | the model is not built | |
-| Final mean VREF of the wake and ramp runs (own rows) | 0.55 to 0.65 V | 0.6069 V | ff (least 0.6021 V, ss) | extracted core |
+| Power-down current | 200 nA | 60.6 nA | ff | extracted core |
+| Model against transistors, 0 to 110 C | 1 mV | 0.359 mV | tt, at 110 C | model against the extracted core and schematic blocks |
+| Final mean VREF of the wake and ramp runs (own rows) | 0.55 to 0.65 V | 0.6068 V | ff (least 0.6019 V, ss) | extracted core |
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code.
+The four planted faults of `tests/faults/` are each caught in the same run: the Miller capacitor at a quarter of its area by loop_pm, R1 at the length of an R2 unit by tc, the trim code formula's ratio upside down by vref_trimmed, and one Q2 unit left out of the array by qarray_dvbe in the core's sign-off. The design review lists their figures.
 
-The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.3 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
+The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`: the trimmed TC of 1,000 mismatch draws is at most 26.5 ppm/C.
 
-What is not built yet stands in `signoff/pending`: the Verilog-A model and its row, and the planted circuit and trim-decode faults. Until then the sign-off of the macro ends in SIGNOFF OPEN. The drawn core passes its own sign-off (`signoff run signoff/core.toml`, SIGNOFF PASS).
+The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.0 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
+
+`signoff/pending` holds one row, `extracted_label`, a fault of the sign-off tool's labels (the rows above say "on the schematic" although the core in them is extracted). Both sign-offs end in SIGNOFF PASS (`signoff run signoff/wakeref.toml` and `signoff run signoff/core.toml`).
 
 ## Core layout
 

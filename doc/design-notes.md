@@ -36,7 +36,7 @@ That alone gained 1 dB at ss. Splitting the supply between blocks showed why: at
 
 The loop met its phase-margin row from the first cut (58.7 degrees at ff), but the pole and zero table showed that the phase fell from −121 degrees at the crossover to −180 degrees within a factor of 1.6 in frequency, where the return ratio was only 3.4 dB below unity at ff (4.6 dB at tt). The closed loop had a pole pair near 5.5 MHz with a Q of 2.6 at ff. The cause is the source degeneration of the mirror: by hand estimate the gate capacitance of each 6 um by 6 um unit (about 0.2 pF) bypasses its 110 kohm source resistor above about 7 MHz, so the mirror's transconductance rises towards 1 + gm R = 2.6 times its low-frequency value just above the crossover, and the magnitude of the return ratio flattens there while the poles of nodes A and B go on taking phase. A second stage of twice the current changed the margin by at most 0.3 dB, which ruled out the pole at G as the cause.
 
-The fix shortens the mirror units to 3 um at the same W/L, which quarters their gate capacitance and moves the bypass well above the crossover, and raises Rz from 2/gm6 to 3/gm6, which moves the Miller zero down to about 16 MHz in the left half-plane. The gain margin is now 6.2 to 9.7 dB and the phase margin 69 to 80 degrees, the worst closed-loop pair has a Q of 0.95 (ff), and the supply rejection is unchanged (`make poles` and the sign-off run of the README). The shorter units have more output conductance: PSRR at DC fell from 56.7 to 55.4 dB at ff, and the trimmed temperature curve tilted, which the next note corrects.
+The fix shortens the mirror units to 3 um at the same W/L, which quarters their gate capacitance and moves the bypass well above the crossover, and raises Rz from 2/gm6 to 3/gm6, which moves the Miller zero down to about 16 MHz in the left half-plane. The gain margin was then 6.2 to 9.7 dB and the phase margin 69 to 80 degrees, the worst closed-loop pair had a Q of 0.95 (ff), and the supply rejection is unchanged (`make poles` and the sign-off run of the README). The shorter units have more output conductance: PSRR at DC fell from 56.7 to 55.4 dB at ff, and the trimmed temperature curve tilted, which the next note corrects.
 
 ## Temperature coefficient
 

@@ -48,13 +48,15 @@ make model CORNER=tt
 
 which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
 
-The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on the revision with the cascoded mirror units (the extracted core and schematic blocks, as in the sign-off run):
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 8204e73, with the cascoded mirror units (the extracted core and schematic blocks, as in the sign-off run):
 
 | Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
 |---|---|---|---|---|---|
 | tt | 14 | 0.359 mV | 110 C | 6.02 us | 5.60 us |
 | ss | 15 | 0.302 mV | 0 C | 6.97 us | 6.43 us |
 | ff | 13 | 0.847 mV | 110 C | 4.68 us | 4.30 us |
+
+When the mirror units were cascoded, the model bench first failed at tt: the mirror run's temperature sweep jumped at 112.5 C to a solution with G near −58 kV and node A at −28 V, so the check that node A sits at the model's VBE refused the run. The servo on G is now bounded between GND and VDD, and the sweep holds node A at the model's VBE at every point.
 
 The model reads low at 110 C at ff. Leakage into the core nodes and the start-up pair's residual current, which grow fastest there, are not in the model. The model's wake-up is 7 to 8 % faster than the transistors' to the 3 mV band, because a delayed two-pole settling does not follow the slow end of the transistors' approach exactly.
 
@@ -72,22 +74,22 @@ which runs `make model CORNER=tt` first if `build/model/wakeref_tt.mod` is missi
 
 The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The whole spread is put into the offset, which is the pessimistic choice, because an offset moves the PTAT share of VREF and a trim of the ladder's ratio cannot remove it over temperature. A spread of gain (R3, the copy ratio, the tap) is removed exactly by the trim. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
 
-Results with the card of the typical `make model` run above and the untrimmed sigma of 8.96 mV from the CI sign-off run of revision b0afccc (the same circuit):
+Results with the card of the typical `make model` run above and the untrimmed sigma of 9.24 mV from the CI sign-off run of revision 6a86a4d (the same circuit):
 
 | Figure | Value |
 |---|---|
-| Offset sigma drawn | 1.685 mV (1.675 mV asked) |
-| Untrimmed sigma of the draws | 9.02 mV |
-| Codes used | 4 to 26 |
-| Error after trim at 27 C | −1.33 mV worst, 0.76 mV sigma |
-| TC after trim, box method | median 22.9 ppm/C, 99th percentile 25.2 ppm/C, worst 26.1 ppm/C |
+| Offset sigma drawn | 1.747 mV (1.737 mV asked) |
+| Untrimmed sigma of the draws | 9.30 mV |
+| Codes used | 4 to 27 |
+| Error after trim at 27 C | +1.33 mV worst, 0.76 mV sigma |
+| TC after trim, box method | median 23.7 ppm/C, 99th percentile 25.8 ppm/C, worst 26.5 ppm/C |
 | Draws above 35 ppm/C (stretch) or 70 ppm/C (limit) | none |
 
 ![Trimmed TC and error after trim of 1,000 draws](model/trim_population.png)
 
 ### Supply and code at three temperatures
 
-At code 16, VREF moves by 0.159 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at 110 C and 1.62 V (the crossings record), so the model reads optimistic there. The code steps are 2.610 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
+At code 16, VREF moves by 0.58 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at 110 C (58.4 dB at ff in the sign-off run, 56.0 dB at 110 C and 1.62 V in the crossings record, about 1.2 and 1.6 mV/V), so the model reads optimistic there. The code steps are 2.610 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
 
 ![VREF over supply and over code at 0, 27 and 110 C](model/supply_code.png)
 
