@@ -43,11 +43,11 @@ def setting(top=True, environ=None):
     return (f"{text}\n.include {TOP}\n" if top else f"{text}\n"), folder, vdd
 
 
-def pins(code):
-    """Trim pins through a source resistance, code as five static bits."""
+def pins(code, name="t"):
+    """Trim pins through a source resistance, code as five static bits, nets name0 to name4."""
     if not 0 <= code <= 31:
         raise trim.TrimError(f"code {code} is outside 0 to 31")
-    return "\n".join(f"Rt{bit} t{bit} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(5))
+    return "\n".join(f"R{name}{bit} {name}{bit} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(5))
 
 
 def power_up(code, name, temps=None, environ=None):

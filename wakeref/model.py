@@ -227,13 +227,9 @@ def _poly(coefficients):
     return text
 
 
-def _bits(name, code, supply="vdd"):
-    return [f"R{name}_{bit} {name}_{bit} {supply if code >> bit & 1 else '0'} 1k" for bit in range(5)]
-
-
 def _ladder(name, code, top, out):
     pins = " ".join(f"{name}_{bit}" for bit in range(5))
-    return [f"X{name} {top} {out} 0 {pins} vdd 0 ladder", *_bits(name, code)]
+    return [f"X{name} {top} {out} 0 {pins} vdd 0 ladder", bench.pins(code, f"{name}_")]
 
 
 def pnp_deck(head, vdd):
