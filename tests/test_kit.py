@@ -2,7 +2,7 @@
 
 import pytest
 
-from wakeref import bench, kit
+from wakeref import kit, macro
 
 
 def included(text):
@@ -28,7 +28,7 @@ def test_corner_keeps_its_own_passives():
 
 def test_environment_moves_the_passives(tmp_path):
     environ = {"CORNER": "ff", "RES": "high", "CAP": "high", "TEMP": "110", "VDD": "1.98", "SIGNOFF_DIR": str(tmp_path)}
-    head, folder, vdd = bench.setting(top=False, environ=environ)
+    head, folder, vdd = macro.setting(top=False, environ=environ)
     files = included(head)
     print(f"kit: RES=high CAP=high at ff includes {files}")
     assert "parameters_fet_ff.spice" in files

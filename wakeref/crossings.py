@@ -9,9 +9,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from wakeref import bench, loopfit, ngspice, settle, tcbox, trim
+from wakeref import loopfit, macro, ngspice, settle, tcbox, trim
 
-FOLDER = bench.ROOT / "build" / "crossings"
+FOLDER = macro.ROOT / "build" / "crossings"
 WORKERS = 2
 TEMPS = (0, 110)
 SUPPLIES = (1.62, 1.98)
@@ -60,11 +60,11 @@ ERRORS = (ngspice.SimulationError, loopfit.FitError, settle.SettleError, tcbox.T
 
 
 def deck(name, environ):
-    return bench.plain_deck(bench.ROOT / "bench" / f"{name}.sp", environ)
+    return macro.plain_deck(macro.ROOT / "bench" / f"{name}.sp", environ)
 
 
 def measure_tc(crossing, environ, log):
-    _, _, tc = bench.measure_tc(environ, lambda text: log(f"{crossing.name} tc: {text}"))
+    _, _, tc = macro.measure_tc(environ, lambda text: log(f"{crossing.name} tc: {text}"))
     return {"tc_ppm": tc}
 
 

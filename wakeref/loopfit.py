@@ -21,13 +21,14 @@ error, not a table.
 """
 
 import argparse
-import contextlib
 import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from wakeref import kit, macro, ngspice
 
 POLES = range(1, 9)
 TOL_DB = 0.25
@@ -271,17 +272,16 @@ def table(loop, closed):
 
 def run_corner(corner):
     """Run the loop bench at one corner and return the path of its return-ratio data."""
-    from wakeref import bench
-
-    folder = Path(bench.ROOT / "build" / "poles" / corner)
+    folder = Path(macro.ROOT / "build" / "poles" / corner)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "loop_gain.txt", folder / "closed_g.txt"
     for path in data:
         if path.exists():
             path.unlink()
     os.environ.update(CORNER=corner, SIGNOFF_DIR=str(folder))
-    with contextlib.redirect_stdout(sys.stderr):
-        bench.run_deck(bench.ROOT / "bench" / "loop.sp")
+    text, _ = macro.plain_deck(macro.ROOT / "bench" / "loop.sp")
+    for name, number in ngspice.values(text).items():
+        print(f"{name} = {number:.6g}", file=sys.stderr)
     return data
 
 
@@ -290,7 +290,6 @@ def main(argv=None):
                                      description="Pole and zero table of the reference loop")
     parser.add_argument("corner", nargs="+", help="a corner to run (tt, ss, ff), or a folder that holds loop_gain.txt and closed_g.txt")
     args = parser.parse_args(argv)
-    from wakeref import kit, ngspice
 
     status = 0
     for corner in args.corner:

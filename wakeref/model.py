@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from wakeref import bench, ngspice, settle, trim
+from wakeref import macro, ngspice, settle, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "wakeref.va"
@@ -23,7 +23,7 @@ TNOM = 27.0
 
 # Block runs span the range with points the comparison does not use
 FIT_TEMPS = tuple(np.arange(-7.5, 113.0, 10.0))
-COMPARE_TEMPS = bench.TEMPERATURES
+COMPARE_TEMPS = macro.TEMPERATURES
 EMITTER_CURRENT = 2e-6
 LADDER_CURRENT = 2.3e-6
 R1_BIAS = (0.65, 0.596)
@@ -229,7 +229,7 @@ def _poly(coefficients):
 
 def _ladder(name, code, top, out):
     pins = " ".join(f"{name}_{bit}" for bit in range(5))
-    return [f"X{name} {top} {out} 0 {pins} vdd 0 ladder", bench.pins(code, f"{name}_")]
+    return [f"X{name} {top} {out} 0 {pins} vdd 0 ladder", macro.pins(code, f"{name}_")]
 
 
 def pnp_deck(head, vdd):
@@ -293,7 +293,7 @@ def wake_deck(head, vdd):
         measures.append(f"meas tran vref_supply{index} avg v(vref) from={until - 10e-6} to={until}")
         level = target
     lines = ["* Model fit: wake-up from PD and the line term", head, f"Vdd vdd 0 pwl({' '.join(supply)})",
-             f"Vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)", "Rpd pd_drive pd 1k", bench.pins(trim.MID_CODE),
+             f"Vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)", "Rpd pd_drive pd 1k", macro.pins(trim.MID_CODE),
              "Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref", f"Cload vref 0 {LOAD}",
              ".control", "set num_threads=1", "set numdgt=12", f"tran 10n {SUPPLY_STEPS[-1][-1] * 1e6:g}u",
              "meas tran vref_nominal avg v(vref) from=50u to=60u",
@@ -327,9 +327,9 @@ def _near(scale, expected, what):
         raise ModelError(f"{what} sweep ran at {list(scale)}, not at {list(expected)}")
 
 
-def fit(environ=None, log=bench.progress):
+def fit(environ=None, log=macro.progress):
     """Parameters of the model from block runs at one corner."""
-    head, folder, vdd = bench.setting(environ=environ)
+    head, folder, vdd = macro.setting(environ=environ)
 
     # Fit pnp array, core resistors and ladder over temperature
     log("model fit: pnp array, core resistors, ladder over temperature")
@@ -408,7 +408,7 @@ def compile_model(folder):
 def model_sweep(params, code, temps, folder, library, vdd=None, name="model_sweep"):
     """VREF of the compiled model over temperature at a trim code."""
     vdd = params.vnom if vdd is None else vdd
-    lines = ["* Model: VREF over temperature", f"Vdd vdd 0 {vdd}", "Rpd pd 0 1k", bench.pins(code),
+    lines = ["* Model: VREF over temperature", f"Vdd vdd 0 {vdd}", "Rpd pd 0 1k", macro.pins(code),
              params.card(), "Nref vref pd t4 t3 t2 t1 t0 vdd 0 wakeref_model", f"Cload vref 0 {LOAD}",
              ".control", f"pre_osdi {Path(library).resolve()}", "set num_threads=1"]
     for index, temp in enumerate(temps):
@@ -422,7 +422,7 @@ def model_wake(params, folder, library, name="model_wake"):
     """Wake-up of the compiled model from PD falling, as bench/wake.sp drives the macro."""
     vdd = params.vnom
     lines = ["* Model: wake-up from PD", f"Vdd vdd 0 {vdd}", f"Vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)",
-             "Rpd pd_drive pd 1k", bench.pins(trim.MID_CODE), params.card(),
+             "Rpd pd_drive pd 1k", macro.pins(trim.MID_CODE), params.card(),
              "Nref vref pd t4 t3 t2 t1 t0 vdd 0 wakeref_model", f"Cload vref 0 {LOAD}",
              ".control", f"pre_osdi {Path(library).resolve()}", "set num_threads=1", "set numdgt=12",
              "tran 10n 60u", f"wrdata {name}.txt v(vref) v(pd)", ".endc", ".end"]
@@ -432,14 +432,14 @@ def model_wake(params, folder, library, name="model_wake"):
     return settle.settle(time, wake["vref"], t0).seconds
 
 
-def compare(environ=None, log=bench.progress):
+def compare(environ=None, log=macro.progress):
     """Fit, then the model against the transistors over temperature at the code set at 27 C."""
     params, figures = fit(environ, log)
-    _, folder, _ = bench.setting(environ=environ)
+    _, folder, _ = macro.setting(environ=environ)
     library = compile_model(folder)
 
     log("transistors: trim at 27 C and sweep")
-    code, volts, _ = bench.measure_tc(environ, log)
+    code, volts, _ = macro.measure_tc(environ, log)
     log("model: sweep at the same code")
     modelled = model_sweep(params, code, COMPARE_TEMPS, folder, library)
     gap, index = largest_difference(modelled, volts)

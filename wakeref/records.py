@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wakeref import bench, model, ngspice, tcbox, trim
+from wakeref import macro, model, ngspice, tcbox, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWS = 1000
@@ -70,7 +70,7 @@ def _deck(title, params_list, codes, library, analyses, vdd):
     lines = [f"* {title}", f"Vdd vdd 0 {vdd}", "Rpd pd 0 1k"]
     for index, (params, code) in enumerate(zip(params_list, codes)):
         pins = " ".join(f"t{index}_{bit}" for bit in reversed(range(5)))
-        lines += [params.card(f"draw{index}"), bench.pins(code, f"t{index}_"),
+        lines += [params.card(f"draw{index}"), macro.pins(code, f"t{index}_"),
                   f"N{index} vref{index} pd {pins} vdd 0 draw{index}"]
     lines += [".control", f"pre_osdi {Path(library).resolve()}", "set num_threads=1", "set numdgt=10", *analyses,
               ".endc", ".end"]
