@@ -128,7 +128,7 @@ A nulling resistor below 1/gm of the second stage was the first candidate for th
 Loop poles and zeros
 --------------------
 
-``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is taken where its phase first falls through −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.18 dB and 1.2 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16.
+``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the least of −20 log10|T| over every frequency where its unwrapped phase passes an odd multiple of −180 degrees, falling or rising. At each corner of the table the phase passes −180 degrees once. The loop bench of the sign-off prints the same figures (gm_db and f180_hz) after each run, and a phase that never reaches −180 degrees gives no figure. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.18 dB and 1.2 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16.
 
 .. list-table::
    :header-rows: 1

@@ -72,6 +72,49 @@ def test_gain_margin_sign():
     assert margin == pytest.approx(-20 * math.log10(2), abs=0.05)
 
 
+def shaped(phase_knots, slope_db, offset_db):
+    """A ratio whose phase is piecewise linear in log f through the knots and whose magnitude is linear in log f."""
+    knots_f, knots_deg = zip(*phase_knots)
+    phase = np.interp(np.log10(FREQ), np.log10(knots_f), knots_deg)
+    magnitude = offset_db + slope_db * np.log10(FREQ)
+    return 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+def crossing_at(start, end, level, low, high):
+    """Frequency where a phase linear in log f from start at low to end at high passes level."""
+    return 10 ** (math.log10(low) + (level - start) / (end - start) * math.log10(high / low))
+
+
+# The phase falls through -180 degrees between 10 kHz and 100 kHz and rises back through it below 1 MHz
+DIP = ((10.0, -90.0), (1e4, -90.0), (1e5, -220.0), (1e6, -150.0), (1e8, -150.0))
+DIP_FALL = crossing_at(-90, -220, -180, 1e4, 1e5)
+DIP_RISE = crossing_at(-220, -150, -180, 1e5, 1e6)
+
+
+@pytest.mark.parametrize("slope_db, offset_db, worse", [(-5.0, 20.0, "first"), (5.0, -40.0, "last")])
+def test_gain_margin_takes_the_worse_crossing(slope_db, offset_db, worse):
+    ratio = shaped(DIP, slope_db, offset_db)
+    margins = {f: -(offset_db + slope_db * math.log10(f)) for f in (DIP_FALL, DIP_RISE)}
+    f180, margin = loopfit.gain_margin(FREQ, ratio)
+    expected = DIP_FALL if worse == "first" else DIP_RISE
+    print(f"loopfit: margins {margins[DIP_FALL]:.2f} dB falling and {margins[DIP_RISE]:.2f} dB rising, "
+          f"worse {worse}: {margin:.3f} dB at {f180:.4g} Hz")
+    assert len(loopfit.phase_crossings(FREQ, ratio)) == 2
+    assert f180 == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(min(margins.values()), abs=0.01)
+
+
+def test_gain_margin_at_minus_540():
+    # Phase falls through -180 where the margin is wide and through -540 where the loop has more gain
+    knots = ((10.0, -90.0), (1e4, -90.0), (1e6, -600.0), (1e8, -600.0))
+    ratio = shaped(knots, 4.0, -40.0)
+    low, high = (crossing_at(-90, -600, level, 1e4, 1e6) for level in (-180, -540))
+    f180, margin = loopfit.gain_margin(FREQ, ratio)
+    print(f"loopfit: -180 at {low:.4g} Hz and -540 at {high:.4g} Hz, worst {margin:.3f} dB at {f180:.4g} Hz")
+    assert f180 == pytest.approx(high, rel=1e-3)
+    assert margin == pytest.approx(40.0 - 4.0 * math.log10(high), abs=0.01)
+
+
 def test_halved_crossover_is_seen():
     slow = response([complex(-1e3, 0), complex(-2e6, 0)], [], 500.0)
     fast = response([complex(-1e3, 0), complex(-2e6, 0)], [], 1000.0)
@@ -144,6 +187,62 @@ def test_table_from_files(tmp_path):
     assert float(lines["dc_return_db"]) == pytest.approx(20 * math.log10(3000), abs=0.01)
     assert lines["pole_1"] == "pair 5e+06 Hz Q 1.20"
     assert lines["zero_1"] == "1e+05 Hz LHP"
+
+
+def margins(path):
+    return subprocess.run([sys.executable, "-m", "wakeref.loopfit", "--margins", str(path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("gain", [4.0, 2.0])
+def test_margins_command_three_poles(tmp_path, gain):
+    # T = A / (1 + s/p)^3 is at -180 degrees at sqrt(3) p, where |T| = A/8
+    path = write(tmp_path / "loop_gain.txt", FREQ, response([complex(-1e6, 0)] * 3, [], gain))
+    run = margins(path)
+    print(f"loopfit --margins, A = {gain:g}: {run.stdout.strip()!r} {run.stderr.strip()!r}")
+    assert run.returncode == 0
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert set(lines) == {"gm_db", "f180_hz"}
+    assert float(lines["gm_db"]) == pytest.approx(20 * math.log10(8 / gain), abs=0.05)
+    assert float(lines["f180_hz"]) == pytest.approx(math.sqrt(3) * 1e6, rel=0.005)
+
+
+def test_margins_command_takes_the_worse_crossing(tmp_path):
+    path = write(tmp_path / "loop_gain.txt", FREQ, shaped(DIP, 5.0, -40.0))
+    run = margins(path)
+    print(f"loopfit --margins, phase dip: {run.stdout.strip()!r}")
+    lines = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert run.returncode == 0
+    assert float(lines["gm_db"]) == pytest.approx(40.0 - 5.0 * math.log10(DIP_RISE), abs=0.01)
+
+
+def short_file(tmp_path):
+    return write(tmp_path / "loop_gain.txt", FREQ[:5], response([complex(-1e6, 0)] * 3, [], 4.0)[:5])
+
+
+def shallow_file(tmp_path):
+    return write(tmp_path / "loop_gain.txt", FREQ, response([complex(-1e3, 0)], [], 100.0))
+
+
+@pytest.mark.parametrize("name, make, message", [
+    ("missing file", lambda tmp_path: tmp_path / "loop_gain.txt", "no return-ratio data"),
+    ("garbled line", lambda tmp_path: CASES / "loop_gain_garbled.txt", "not a number"),
+    ("too few points", short_file, "fewer than"),
+    ("phase above -180", shallow_file, "-180"),
+])
+def test_margins_command_refuses(tmp_path, name, make, message):
+    run = margins(make(tmp_path))
+    print(f"loopfit --margins, {name}: status {run.returncode}, {run.stderr.strip()!r}")
+    assert run.returncode != 0
+    assert "gm_db" not in run.stdout and "f180_hz" not in run.stdout
+    assert message in run.stderr
+
+
+def test_margins_takes_no_corner(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "wakeref.loopfit", "tt", "--margins", str(tmp_path / "x")], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    print(f"loopfit: a corner with --margins gives status {run.returncode}")
+    assert run.returncode != 0 and "gm_db" not in run.stdout
 
 
 def test_missing_file_fails(tmp_path):

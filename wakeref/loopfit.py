@@ -6,8 +6,12 @@ ratio T(f) (double injection) and the closed-loop impedance at G (the current
 injection alone, with the loop closed).
 
 The open-loop figures come from T by interpolation between the points: DC
-return ratio, unity-gain frequency and phase margin, the frequency where the
-phase first falls through -180 degrees and the gain margin there.
+return ratio, unity-gain frequency and phase margin, and the gain margin. The
+gain margin is the least of -20 log10|T| over every frequency where the
+unwrapped phase passes an odd multiple of -180 degrees, falling or rising, so
+a phase that dips below -180 degrees and comes back is judged at the worse of
+its crossings. A phase that never reaches -180 degrees in the sweep is an
+error, not an infinite margin.
 
 The closed-loop poles and zeros come from a vector fit of the impedance at G
 (Gustavsen and Semlyen, "Rational approximation of frequency domain responses
@@ -227,13 +231,31 @@ def crossover(freq, ratio):
     return found[0], 180 + found[1]
 
 
-def gain_margin(freq, ratio):
-    """Frequency where the phase first falls through -180 degrees and the gain margin there, in dB."""
+def phase_crossings(freq, ratio):
+    """Frequency and magnitude in dB at each pass of the unwrapped phase through an odd multiple of 180 degrees."""
     magnitude, phase = bode(ratio)
-    found = first_fall(freq, phase, -180.0, magnitude)
-    if found is None:
+    log_f = np.log10(freq)
+
+    # Take points that sit on a level as they are, and interpolate the passes between points
+    found = [(freq[index], magnitude[index]) for index in range(len(freq)) if (phase[index] - 180) % 360 == 0]
+    for index in range(len(freq) - 1):
+        start, end = phase[index], phase[index + 1]
+        for turn in range(math.floor((min(start, end) - 180) / 360) + 1, math.ceil((max(start, end) - 180) / 360)):
+            share = (180 + 360 * turn - start) / (end - start)
+            found.append((10 ** (log_f[index] + share * (log_f[index + 1] - log_f[index])),
+                          magnitude[index] + share * (magnitude[index + 1] - magnitude[index])))
+    return sorted(found)
+
+
+def gain_margin(freq, ratio):
+    """Worst gain margin in dB over the phase crossings of -180 degrees, and the frequency of that crossing."""
+    found = phase_crossings(freq, ratio)
+    if not found:
         raise FitError("the phase of the return ratio does not reach -180 degrees in the sweep")
-    return found[0], -found[1]
+    f180, magnitude = max(found, key=lambda crossing: crossing[1])
+    if not math.isfinite(magnitude):
+        raise FitError(f"the return ratio has no finite magnitude at {f180:.4g} Hz, where its phase is -180 degrees")
+    return float(f180), float(-magnitude)
 
 
 def describe(root):
@@ -285,11 +307,31 @@ def run_corner(corner):
     return data
 
 
+def print_margins(path):
+    """Gain margin lines of one return-ratio file, or the error on stderr and status 1."""
+    try:
+        f180, gain = gain_margin(*read(path))
+    except FitError as error:
+        print(f"loopfit: {error}", file=sys.stderr)
+        return 1
+    print(f"gm_db = {gain:.2f}")
+    print(f"f180_hz = {f180:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wakeref.loopfit",
                                      description="Pole and zero table of the reference loop")
-    parser.add_argument("corner", nargs="+", help="a corner to run (tt, ss, ff), or a folder that holds loop_gain.txt and closed_g.txt")
+    parser.add_argument("corner", nargs="*", help="a corner to run (tt, ss, ff), or a folder that holds loop_gain.txt and closed_g.txt")
+    parser.add_argument("--margins", metavar="FILE",
+                        help="print only the gain margin and its frequency, from a return-ratio file of the loop bench")
     args = parser.parse_args(argv)
+    if args.margins is not None:
+        if args.corner:
+            parser.error("--margins takes no corner or folder")
+        return print_margins(args.margins)
+    if not args.corner:
+        parser.error("give a corner or a folder, or --margins FILE")
 
     status = 0
     for corner in args.corner:

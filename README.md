@@ -60,7 +60,7 @@ The four planted faults of `tests/faults/` are each caught in the same run: the 
 
 The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`: the trimmed TC of 1,000 mismatch draws is at most 26.5 ppm/C.
 
-The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.0 dB gain margin at ff). The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
+The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.0 dB gain margin at ff). The loop bench also prints the gain margin as `gm_db`, with the frequency of its phase crossing as `f180_hz`, so you can read it from `signoff sim signoff/wakeref.toml loop` at any corner. The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
 
 `signoff/pending` holds one row, `extracted_label`, a fault of the sign-off tool's labels (the rows above say "on the schematic" although the core in them is extracted). Both sign-offs end in SIGNOFF PASS (`signoff run signoff/wakeref.toml` and `signoff run signoff/core.toml`).
 
