@@ -34,6 +34,17 @@ def exponential(start, initial, end=30e-6):
     return time, vref
 
 
+def second_order(start, zeta=0.5, frequency=1e6, end=30e-6):
+    """Underdamped step from 0 V to 0.6 V, whose peak is 0.6 V times 1 + exp(-pi zeta / sqrt(1 - zeta^2))."""
+    time = np.arange(round(end / STEP) + 1) * STEP
+    elapsed = np.clip(time - start, 0, None)
+    omega = 2 * math.pi * frequency
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    ring = np.exp(-zeta * omega * elapsed) * (np.cos(damped * elapsed)
+                                              + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+    return time, 0.6 * (1 - ring)
+
+
 def write_wrdata(path, time, *vectors):
     """Columns as ngspice wrdata writes them: a scale and a value per vector."""
     with open(path, "w") as file:
@@ -109,6 +120,68 @@ def test_final_value_off_target():
     print(f"settle: final value {result.final:.4f} V is taken from the trace, not the target")
     assert result.final == pytest.approx(0.62)
     assert result.seconds == pytest.approx(2e-6 * 0.617 / 0.62, abs=1e-12)
+
+
+# Peak and overshoot
+
+def test_second_order_overshoot():
+    time, vref = second_order(2e-6)
+    result = settle.settle(time, vref, 2e-6)
+    expected = 600 * math.exp(-math.pi / math.sqrt(3))
+    print(f"settle: second-order step overshoots {result.overshoot_mv:.4f} mV, expected {expected:.4f} mV")
+    assert result.overshoot_mv == pytest.approx(expected, abs=1e-3)
+    assert result.peak == pytest.approx(0.6 + expected * 1e-3, abs=1e-6)
+
+
+def test_lighter_damping_overshoots_more():
+    time, vref = second_order(2e-6, zeta=0.3)
+    result = settle.settle(time, vref, 2e-6)
+    expected = 600 * math.exp(-0.3 * math.pi / math.sqrt(1 - 0.09))
+    print(f"settle: damping 0.3 overshoots {result.overshoot_mv:.4f} mV, expected {expected:.4f} mV")
+    assert result.overshoot_mv == pytest.approx(expected, abs=1e-3)
+
+
+def test_rise_from_below_has_no_overshoot():
+    time, vref = exponential(2e-6, 0.0)
+    result = settle.settle(time, vref, 2e-6)
+    print(f"settle: rise from 0 V overshoots {result.overshoot_mv:.6f} mV, peak {result.peak:.6f} V")
+    assert result.overshoot_mv == pytest.approx(0.0, abs=1e-6)
+    assert result.peak == pytest.approx(0.6, abs=1e-6)
+
+
+def test_dip_is_not_overshoot():
+    time, vref = piecewise([(0, 0.6), (1e-6, 0.6), (2e-6, 0.59), (3e-6, 0.6), (20e-6, 0.6)])
+    result = settle.settle(time, vref, 1e-6)
+    print(f"settle: a 10 mV dip overshoots {result.overshoot_mv:.6f} mV")
+    assert result.overshoot_mv == 0.0
+    assert result.peak == pytest.approx(0.6, abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0.6), (1e-6, 0.6), (2e-6, 0.62), (3e-6, 0.6), (5e-6, 0.6), (6e-6, 0.59), (7e-6, 0.6), (20e-6, 0.6)],
+    [(0, 0.6), (1e-6, 0.6), (2e-6, 0.59), (3e-6, 0.6), (5e-6, 0.6), (6e-6, 0.62), (7e-6, 0.6), (20e-6, 0.6)],
+])
+def test_overshoot_with_dip_in_either_order(points):
+    time, vref = piecewise(points)
+    result = settle.settle(time, vref, 1e-6)
+    print(f"settle: 20 mV above and 10 mV below final overshoots {result.overshoot_mv:.4f} mV")
+    assert result.overshoot_mv == pytest.approx(20.0, abs=1e-9)
+    assert result.peak == pytest.approx(0.62, abs=1e-12)
+
+
+def test_peak_before_t0_is_ignored():
+    time, vref = piecewise([(0, 0.0), (1e-6, 0.7), (2e-6, 0.6), (4e-6, 0.6), (5e-6, 0.605), (6e-6, 0.6),
+                            (20e-6, 0.6)])
+    result = settle.settle(time, vref, 3e-6)
+    print(f"settle: a 100 mV spike before t0 and a 5 mV bump after it overshoot {result.overshoot_mv:.4f} mV")
+    assert result.overshoot_mv == pytest.approx(5.0, abs=1e-9)
+
+
+def test_start_above_final_counts():
+    time, vref = exponential(2e-6, 0.65)
+    result = settle.settle(time, vref, 2e-6)
+    print(f"settle: a fall from 0.65 V overshoots {result.overshoot_mv:.4f} mV")
+    assert result.overshoot_mv == pytest.approx(50.0, abs=1e-6)
 
 
 # Refusals
@@ -272,11 +345,26 @@ def test_command(wake_file, args, expected):
     result = command(str(wake_file), *args)
     print(f"settle: {' '.join(args)} prints {result.stdout.split()}")
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert len(lines) == 2
-    assert lines[0].startswith("settle_us = ") and lines[1].startswith("vref_final = ")
-    assert float(lines[0].split("=")[1]) == pytest.approx(expected, abs=2e-4)
-    assert float(lines[1].split("=")[1]) == pytest.approx(0.6, abs=1e-6)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["settle_us", "vref_final", "vref_peak", "overshoot_mv"]
+    assert float(figures["settle_us"]) == pytest.approx(expected, abs=2e-4)
+    assert float(figures["vref_final"]) == pytest.approx(0.6, abs=1e-6)
+    assert float(figures["vref_peak"]) == pytest.approx(0.6, abs=1e-6)
+    assert float(figures["overshoot_mv"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_command_overshoot(tmp_path):
+    time, vref = second_order(2e-6)
+    pd = np.interp(time, [0, 1.99e-6, 2e-6, 30e-6], [1.8, 1.8, 0.0, 0.0])
+    path = tmp_path / "ring.dat"
+    write_wrdata(path, time, vref, pd)
+    result = command(str(path), "--trigger-column", "2", "--level", "0.9", "--falling")
+    print(f"settle: a ringing wake-up prints {result.stdout.split()}")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    expected = 600 * math.exp(-math.pi / math.sqrt(3))
+    assert float(figures["overshoot_mv"]) == pytest.approx(expected, abs=1e-3)
+    assert float(figures["vref_peak"]) == pytest.approx(0.6 + expected * 1e-3, abs=2e-6)
 
 
 def test_command_swapped_edge(wake_file):
@@ -311,7 +399,16 @@ def test_command_garbled(tmp_path):
     result = command(str(path), "--t0", "1e-6")
     print("settle: a garbled file is refused")
     assert result.returncode == 1
+    assert result.stdout == ""
     assert "line 3" in result.stderr
+
+
+def test_command_missing_file(tmp_path):
+    result = command(str(tmp_path / "absent.dat"), "--t0", "1e-6")
+    print(f"settle: a missing file is refused with {result.stderr.strip()!r}")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
 
 
 # Real ngspice output

@@ -23,6 +23,8 @@ class Settling:
     seconds: float
     final: float
     exit: float
+    peak: float
+    overshoot_mv: float
 
 
 def read_table(path, error=SettleError):
@@ -152,7 +154,11 @@ def settle(time, vref, t0, band=3e-3, expect=0.6, tolerance=0.05, window=0.05):
         level = final + math.copysign(band, vref[index] - final)
         slope = (time[index + 1] - time[index]) / (vref[index + 1] - vref[index])
         exit = float(time[index] + (level - vref[index]) * slope)
-    return Settling(max(0.0, exit - t0), final, exit)
+
+    # Take the peak from t0 on, counting the value at t0 itself
+    peak = max(float(np.interp(t0, time, vref)), float(vref[time >= t0].max(initial=-math.inf)))
+    overshoot = max(0.0, peak - final) * 1e3
+    return Settling(max(0.0, exit - t0), final, exit, peak, overshoot)
 
 
 def _vector(columns, number, what):
@@ -203,6 +209,8 @@ def main(argv=None):
 
     print(f"settle_us = {result.seconds * 1e6:.4f}")
     print(f"vref_final = {result.final:.6f}")
+    print(f"vref_peak = {result.peak:.6f}")
+    print(f"overshoot_mv = {result.overshoot_mv:.4f}")
     return 0
 
 
