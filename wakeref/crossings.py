@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import sys
 import threading
@@ -15,6 +16,9 @@ FOLDER = bench.ROOT / "build" / "crossings"
 WORKERS = 2
 TEMPS = (0, 110)
 SUPPLIES = (1.62, 1.98)
+SHAPE_TEMPS = (0, 55, 110)
+SHAPE_KEYS = tuple(f"shape_{temp}c_mv" for temp in SHAPE_TEMPS)
+RAMP_SECONDS = 1e-6
 FAILED = "**failed**"
 
 
@@ -40,20 +44,29 @@ CROSSINGS = (
     # Place both passive crossings at 110 C and 1.62 V, where a run with --ends gives each its lowest PSRR
     Crossing("ss_low_rc", "ss", "low", 110, 1.62),
     Crossing("ff_high_rc", "ff", "high", 110, 1.62),
+    # Process skews
+    Crossing("sf_cold_low", "sf", "high", 0, 1.62),
+    Crossing("sf_hot_high", "sf", "high", 110, 1.98),
+    Crossing("fs_hot_high", "fs", "low", 110, 1.98),
+    Crossing("fs_cold_low", "fs", "low", 0, 1.62),
 )
 
-# Figure key, heading and format of each column
+# Figure keys, heading and format of each column
 COLUMNS = (
-    ("tc_ppm", "TC (ppm/C)", "{:.1f}"),
-    ("psrr_10k_db", "PSRR 10 kHz (dB)", "{:.1f}"),
-    ("psrr_dc_db", "PSRR DC (dB)", "{:.1f}"),
-    ("loop_db", "Loop gain (dB)", "{:.1f}"),
-    ("pm_deg", "PM (deg)", "{:.1f}"),
-    ("gm_db", "GM (dB)", "{:.1f}"),
-    ("wake_us", "Wake-up (us)", "{:.2f}"),
-    ("active_ua", "Active (uA)", "{:.2f}"),
-    ("pd_na", "PD (nA)", "{:.2f}"),
+    (("tc_ppm",), "TC (ppm/C)", "{:.1f}"),
+    (SHAPE_KEYS, "VREF at 0 / 55 / 110 C from 27 C (mV)", "{:+.2f}"),
+    (("psrr_10k_db",), "PSRR 10 kHz (dB)", "{:.1f}"),
+    (("psrr_dc_db",), "PSRR DC (dB)", "{:.1f}"),
+    (("loop_db",), "Loop gain (dB)", "{:.1f}"),
+    (("pm_deg",), "PM (deg)", "{:.1f}"),
+    (("gm_db",), "GM (dB)", "{:.1f}"),
+    (("wake_us",), "Wake-up (us)", "{:.2f}"),
+    (("wake_overshoot_mv",), "Wake overshoot (mV)", "{:.2f}"),
+    (("ramp_us",), "Start-up 1 us ramp (us)", "{:.2f}"),
+    (("active_ua",), "Active (uA)", "{:.2f}"),
+    (("pd_na",), "PD (nA)", "{:.2f}"),
 )
+TC_KEYS = ("tc_ppm", *SHAPE_KEYS)
 
 ERRORS = (ngspice.SimulationError, loopfit.FitError, settle.SettleError, tcbox.TcError, trim.TrimError,
           RuntimeError, ValueError)
@@ -64,8 +77,10 @@ def deck(name, environ):
 
 
 def measure_tc(crossing, environ, log):
-    _, _, tc = bench.measure_tc(environ, lambda text: log(f"{crossing.name} tc: {text}"))
-    return {"tc_ppm": tc}
+    _, volts, tc = bench.measure_tc(environ, lambda text: log(f"{crossing.name} tc: {text}"))
+    by_temp = dict(zip(bench.TEMPERATURES, volts))
+    shape = {key: (by_temp[temp] - by_temp[27]) * 1e3 for key, temp in zip(SHAPE_KEYS, SHAPE_TEMPS)}
+    return {"tc_ppm": tc, **shape}
 
 
 def measure_psrr(crossing, environ, log):
@@ -85,7 +100,29 @@ def measure_wake(crossing, environ, log):
     _, folder = deck("wake", environ)
     time_points, (vref, pd) = settle.read_wrdata(folder / "wake.txt")
     start = settle.crossing(time_points, pd, crossing.vdd / 2, falling=True)
-    return {"wake_us": settle.settle(time_points, vref, start).seconds * 1e6}
+    result = settle.settle(time_points, vref, start)
+    return {"wake_us": result.seconds * 1e6, "wake_overshoot_mv": result.overshoot_mv}
+
+
+def ramp_seconds(path=bench.ROOT / "bench" / "ramp.sp"):
+    """Rise time of the supply that the ramp deck sets for itself."""
+    match = re.search(r"(?im)^\.param\s+tramp\s*=\s*([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)\s*$", path.read_text())
+    if not match:
+        raise ValueError(f"{path.name} sets no plain value of tramp")
+    return float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2].lower()]
+
+
+def measure_ramp(crossing, environ, log):
+    # Refuse a deck whose own ramp is not the 1 us of the column, because a plain deck run cannot set tramp
+    tramp = ramp_seconds()
+    if not math.isclose(tramp, RAMP_SECONDS):
+        raise ValueError(f"the ramp deck rises in {tramp:g} s, not {RAMP_SECONDS:g} s")
+    _, folder = deck("ramp", environ)
+    time_points, (vref,) = settle.read_wrdata(folder / "ramp.txt")
+
+    # Count from VDD reaching 1.62 V, as the ramp bench of the sign-off does
+    start = tramp * 1.62 / crossing.vdd
+    return {"ramp_us": settle.settle(time_points, vref, start).seconds * 1e6}
 
 
 def measure_iq(crossing, environ, log):
@@ -94,7 +131,8 @@ def measure_iq(crossing, environ, log):
 
 
 # Longest first, so that the two workers finish together
-BENCHES = {"tc": measure_tc, "wake": measure_wake, "iq": measure_iq, "loop": measure_loop, "psrr": measure_psrr}
+BENCHES = {"tc": measure_tc, "wake": measure_wake, "ramp": measure_ramp, "iq": measure_iq, "loop": measure_loop,
+           "psrr": measure_psrr}
 
 
 class Progress:
@@ -150,10 +188,10 @@ def run(crossings, benches=tuple(BENCHES)):
     return figures, failures
 
 
-def cell(value, form):
-    if value is None or not math.isfinite(value):
+def cell(values, form):
+    if any(value is None or not math.isfinite(value) for value in values):
         return FAILED
-    return form.format(value)
+    return " / ".join(form.format(value) for value in values)
 
 
 def table(crossings, figures, columns=COLUMNS):
@@ -161,7 +199,7 @@ def table(crossings, figures, columns=COLUMNS):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for crossing in crossings:
         row = [crossing.name, crossing.process, crossing.passives, f"{crossing.temp:g}", f"{crossing.vdd:.2f}"]
-        row += [cell(figures[crossing.name].get(key), form) for key, _, form in columns]
+        row += [cell([figures[crossing.name].get(key) for key in keys], form) for keys, _, form in columns]
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines)
 
@@ -187,14 +225,14 @@ def main(argv=None):
                      crossing.passives, temp, vdd)
             for crossing in chosen for temp in TEMPS for vdd in SUPPLIES))
         benches = tuple(name for name in BENCHES if name != "tc")
-        columns = tuple(column for column in COLUMNS if column[0] != "tc_ppm")
+        columns = tuple(column for column in COLUMNS if not set(column[0]) & set(TC_KEYS))
 
     started = time.monotonic()
     figures, failures = run(chosen, benches)
     print(table(chosen, figures, columns))
 
     # Any cell without a figure fails the run, whatever the bench said
-    missing = [(name, key) for name in figures for key, _, _ in columns
+    missing = [(name, key) for name in figures for keys, _, _ in columns for key in keys
                if figures[name].get(key) is None or not math.isfinite(figures[name][key])]
     if failures:
         print()

@@ -8,6 +8,9 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
     "ss": {"process": "ss", "vdd": 1.62, "temp": 0, "res": "high", "cap": "high"},
     "ff": {"process": "ff", "vdd": 1.98, "temp": 110, "res": "low", "cap": "low"},
+    # Skewed transistors at the typical point, with the passives set by RES and CAP
+    "sf": {"process": "sf", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
+    "fs": {"process": "fs", "vdd": 1.8, "temp": 27, "res": "nom", "cap": "nom"},
 }
 PASSIVES = ("nom", "low", "high")
 

@@ -112,7 +112,7 @@ signoff run signoff/core.toml
 | `make wake CORNER=ff TEMP=110` | power-down and wake-up |
 | `make codes CORNER=ss` | the ladder code sweep (step linearity) |
 | `make poles` | loop figures, gain margin and the closed-loop poles and zeros at tt, ss and ff |
-| `make crossings` | TC, PSRR, loop figures, wake-up and supply current at tt and at five crossings of process, passives, temperature and supply, as one table |
+| `make crossings` | TC and the shape of the trimmed curve, PSRR, loop figures, wake-up and its overshoot, start-up on a 1 us ramp and supply current at tt and at nine crossings of process, passives, temperature and supply, as one table |
 | `make test` | the unit tests of the trim procedure and the measurements |
 | `make gds` | the GDS of `ota` and `qarray` in `build/layout/`, from `layout/core.py` |
 | `make layout` | `make gds`, then DRC, LVS and extraction of the core through `signoff/core.toml` |

@@ -88,7 +88,7 @@ The two crossings of passives against transistors are placed at the end of the t
 
 ## One bench at a crossing
 
-The passive corner is set by the `RES` and `CAP` environment variables (`nom`, `low` or `high`), next to `CORNER`, `TEMP` and `VDD`, for every bench run through `python3 -m wakeref.bench`. For example, `CORNER=ss RES=low CAP=low TEMP=110 python3 -m wakeref.bench deck bench/psrr.sp` runs the supply rejection bench of ss_low_rc at 1.62 V and 110 C. Nominal resistors cannot be combined with low or high capacitors, because the kit has no section that does so. `make sim` and `make wake` go through the sign-off tool, which takes its corners from its configuration and does not read `RES` or `CAP`.
+The passive corner is set by the `RES` and `CAP` environment variables (`nom`, `low` or `high`), next to `CORNER`, `TEMP` and `VDD`, for every bench run through `python3 -m wakeref.bench`. For example, `CORNER=ss RES=low CAP=low TEMP=110 python3 -m wakeref.bench deck bench/psrr.sp` runs the supply rejection bench of ss_low_rc at 1.62 V and 110 C. Nominal resistors cannot be combined with low or high capacitors, because the kit has no section that does so. `CORNER` also takes the kit's process skews `sf` and `fs`. Their passives are nominal unless `RES` and `CAP` set them, and without `TEMP` and `VDD` they run at 27 C and 1.8 V. Note that in the kit's models `sf` gives fast nfets and slow pfets and `fs` the reverse, although the comments of the model library say otherwise. The crossings keep the kit's names. `make sim` and `make wake` go through the sign-off tool, which takes its corners from its configuration and does not read `RES` or `CAP`.
 
 ## Power-down leakage
 
