@@ -20,11 +20,11 @@ Vstartup vdd vdd_startup 0
 Vladder vdd vdd_ladder 0
 Xqarray a eb 0 qarray
 Xbgres a b eb 0 bgres
-Xmirror g a b top probe ib pdb vdd_mirror 0 mirror
-Xota b a g vbp pd pdb vdd_ota 0 ota
+Xmirror g a b top probe ib pdb vdda vdd_mirror 0 mirror
+Xota b a g vbp pd pdb vdda vdd_ota 0 ota
 Xotabias vbp ib pdb 0 otabias
 Xladder top vref pd t0 t1 t2 t3 t4 vdd_ladder 0 ladder
-Xstartup a b g probe vbp ib pd pdb vdd_startup 0 startup
+Xstartup a b g probe vbp ib pd pdb vdda vdd_startup 0 startup
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # Output branch and trim step
-CURRENT = 2.3e-6
+CURRENT = 4.6e-6
 VREF_MID = 0.604
 MID_CODE = 16
 BOTTOM_STEPS = 215
@@ -26,7 +26,7 @@ GRID = 0.005
 
 # Resistor unit
 TEMP = 27.0
-WIDTH = 1.0
+WIDTH = 2.85
 
 # Build the bottom section from segment units, so the head share and the tempco are the
 # same at every code.

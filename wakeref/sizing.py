@@ -9,6 +9,7 @@ import numpy as np
 from wakeref import gmid
 
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -17,17 +18,21 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 VDD = 1.8
 TEMP_K = 300.15
 UNIT_CURRENT = 2.28e-6
-PTAT_CURRENT = 2.084e-6
-R2_OVER_R1 = 10.90
+PTAT_CURRENT = 2.062e-6
+R2_OVER_R1 = 10.70
 DEGENERATION = 0.25
 BIAS_FLOOR = 0.3e-6
 BIAS_SHARE = 1.5e-6
 BIAS_CURRENT = BIAS_FLOOR + BIAS_SHARE
 TAIL_CURRENT = 6.4e-6
 STAGE2_CURRENT = 4.5e-6
-MILLER_CAP = 0.34e-12
+MILLER_CAP = 0.5e-12
+BALANCE_CAP = 0.3e-12
+KICK_CAP = 0.8e-12
 RZ_TIMES = 3.0
 REPLICA_SHARE = 0.8
+PROBE_SHARE = 0.5
+BIAS_UNIT_SHARE = 0.5
 
 # Matching areas and lengths
 PAIR_AREA = 120.0
@@ -35,13 +40,16 @@ PAIR_LENGTH = 2.0
 MIRROR_LENGTH = 3.0
 CASCODE_WIDTH = 16.0
 CASCODE_LENGTH = 0.5
-LOAD_LENGTH = 4.0
+LOAD_LENGTH = 3.0
+TAIL_LENGTH = 4.0
 BIAS_LENGTH = 2.0
 RES_WIDTH = 1.0
 MIM_DENSITY = 2e-15
 RZ_WIDTH = 0.69
 RZ_UNITS = 4
 RB_WIDTH = 0.35
+HEADER_WIDTH = 40.0
+REPLICA_WIDTH = 0.35
 
 
 def res_length(resistance, width=RES_WIDTH):
@@ -63,7 +71,7 @@ def sizes():
 
     # Core resistors
     r1 = BOLTZMANN_OVER_Q * TEMP_K * math.log(8) / PTAT_CURRENT
-    put("w_core", RES_WIDTH, "one res_high_po width everywhere, so heads and tempco track")
+    put("w_core", RES_WIDTH, "one res_high_po width for the core resistors and the mirror degeneration, so heads and tempco track")
     put("l_r1", res_length(r1), f"R1 = {r1 / 1e3:.2f} kohm, dVBE/R1 = {PTAT_CURRENT * 1e6:g} uA")
     put("l_r2", res_length(R2_OVER_R1 * r1 / 10), f"R2 = {R2_OVER_R1:g} R1 in ten units, zero tempco by simulation")
 
@@ -79,36 +87,41 @@ def sizes():
     put("w_in", PAIR_AREA / PAIR_LENGTH, f"{PAIR_AREA:g} um2 a side for the offset")
     put("l_in", PAIR_LENGTH, "short enough for headroom at ss and 0 C")
     side = TAIL_CURRENT / 2
-    load = gmid.width_for(NFET, LOAD_LENGTH, side, 17.5)
-    put("w_nl", round(load, 2), "gm/ID 17.5, low VGS keeps the pair saturated at 110 C")
-    put("l_nl", LOAD_LENGTH, "long for matching")
-    put("w_n6", round(load * STAGE2_CURRENT / side, 2), "current density of the mirror load")
+    load = gmid.width_for(NFET_LVT, LOAD_LENGTH, side, 17.5)
+    put("w_nl", round(load, 2), "lvt at gm/ID 17.5, low VGS keeps the pair saturated with fast pfets at 110 C")
+    put("l_nl", LOAD_LENGTH, "matching, and the same length for the second stage")
+    put("w_n6", round(load * STAGE2_CURRENT / side, 2), "current density and length of the mirror load, so no systematic offset at any corner")
 
     # Bias mirror
     diode = gmid.width_for(PFET_LVT, BIAS_LENGTH, BIAS_CURRENT, 12.0)
     put("w_pb", round(diode, 2), f"gm/ID 12 at {BIAS_CURRENT * 1e6:g} uA, lvt for less spread of the bias over corners")
     put("l_pb", BIAS_LENGTH, "bias mirror length")
-    put("w_pt", round(diode * TAIL_CURRENT / BIAS_CURRENT, 2), f"tail of {TAIL_CURRENT * 1e6:g} uA")
+    put("w_pt", round(diode * TAIL_CURRENT / BIAS_CURRENT * TAIL_LENGTH / BIAS_LENGTH, 2), f"tail of {TAIL_CURRENT * 1e6:g} uA")
+    put("l_pt", TAIL_LENGTH, "long, so the tail holds its current as VDD moves its drain at sf, 0 C")
     put("w_p7", round(diode * STAGE2_CURRENT / BIAS_CURRENT, 2), f"second stage of {STAGE2_CURRENT * 1e6:g} uA")
     vsg = gmid.vgs_for(PFET_LVT, BIAS_LENGTH, 12.0)
     put("l_rb", res_length((VDD - vsg) / BIAS_FLOOR, RB_WIDTH), f"floor of (VDD - {vsg:.3f} V)/{BIAS_FLOOR * 1e6:g} uA")
-    sink = gmid.width_for(NFET, BIAS_LENGTH, UNIT_CURRENT, 15.0)
-    put("w_nb", round(sink, 2), f"gm/ID 15 at {UNIT_CURRENT * 1e6:g} uA from one mirror unit")
-    put("w_ns", round(sink * BIAS_SHARE / UNIT_CURRENT, 2), f"core share of {BIAS_SHARE * 1e6:g} uA, flat over corners where the floor falls at ss")
+    unit_share = BIAS_UNIT_SHARE * UNIT_CURRENT
+    sink = gmid.width_for(NFET, BIAS_LENGTH, unit_share, 15.0)
+    put("w_nb", round(sink, 2), f"gm/ID 15 at {unit_share * 1e6:g} uA from the half mirror unit MT")
+    put("w_ns", round(sink * BIAS_SHARE / unit_share, 2), f"core share of {BIAS_SHARE * 1e6:g} uA, flat over corners where the floor falls at ss")
     put("l_nb", BIAS_LENGTH, "bias mirror length")
 
     # Compensation
     pair = gmid.table(PFET_LVT, PAIR_LENGTH)
     gm_in = side * float(_at_density(pair, side / (PAIR_AREA / PAIR_LENGTH)))
     gbw = gm_in / (2 * math.pi * MILLER_CAP)
-    put("w_cc", round(math.sqrt(MILLER_CAP / MIM_DENSITY), 2), f"Cc = {MILLER_CAP * 1e12:.2f} pF, {gbw / 1e6:.0f} MHz")
+    put("w_cc", round(math.sqrt(MILLER_CAP / MIM_DENSITY), 2), f"Cc = {MILLER_CAP * 1e12:.2f} pF, {gbw / 1e6:.0f} MHz, 10 dB of gain margin")
+    put("w_ca", round(math.sqrt(BALANCE_CAP / MIM_DENSITY), 2), f"{BALANCE_CAP * 1e12:.2f} pF on node A, so its phase lag nears that of node B above the crossover")
     gm6 = STAGE2_CURRENT * 17.5
     rz = RZ_TIMES / gm6
     put("l_rz", res_length(rz / RZ_UNITS, RZ_WIDTH), f"Rz = {RZ_TIMES:g}/gm6 = {rz / 1e3:.1f} kohm in {RZ_UNITS} units, zero in the left half-plane")
 
-    # Start-up replica
-    replica = REPLICA_SHARE * 2 * R2_OVER_R1 * r1 / 4
-    put("l_rep", res_length(replica), f"{REPLICA_SHARE:g} of 2 R2 in four units, release near 70 % of the final current")
+    # Start-up replica and wake kick
+    replica = REPLICA_SHARE * 2 * R2_OVER_R1 * r1 / PROBE_SHARE / 4
+    put("l_rep", res_length(replica, REPLICA_WIDTH), f"{REPLICA_SHARE:g} of 2 R2 at a half unit, in four narrow units that keep the probe fast")
+    put("w_ck", round(math.sqrt(KICK_CAP / MIM_DENSITY), 2), f"{KICK_CAP * 1e12:.1f} pF from PDBUF, drops VBP about 0.5 V as PD falls")
+    put("w_head", HEADER_WIDTH, "power-down header of every lvt branch, about 10 mV at full current with sf transistors at 0 C")
     return found
 
 
