@@ -14,11 +14,11 @@ Cload vref 0 2p
 * The macro wired as at the top, with G split at the amplifier output
 Xqarray a eb 0 qarray
 Xbgres a b eb 0 bgres
-Xmirror g a b top probe ib pdb vdda vdd 0 mirror
-Xota b a go vbp pd pdb vdda vdd 0 ota
+Xmirror g a b top probe ib pdb pdbuf vdd 0 mirror
+Xota b a go vbp pd pdb pdbuf vdd 0 ota
 Xotabias vbp ib pdb 0 otabias
 Xladder top vref pd t0 t1 t2 t3 t4 vdd 0 ladder
-Xstartup a b g probe vbp ib pd pdb vdda vdd 0 startup
+Xstartup a b g probe vbp ib pd pdb pdbuf vdd 0 startup
 
 * Double injection, voltage in series and current into the mirror side
 Vinj g go dc 0 ac 1

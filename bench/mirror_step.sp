@@ -24,17 +24,17 @@ let top_v = v(xdut.top)
 let a_v = v(xdut.a)
 let ma_vsd = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[vds])
 let ma_vdsat = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mo_vsd = abs(@m.xdut.xmirror.xmo.msky130_fd_pr__pfet_01v8_lvt[vds])
-let mo_vdsat = abs(@m.xdut.xmirror.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mo_vsd = abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[vds])
+let mo_vdsat = abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let ca_vsd = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8[vds])
 let ca_vsg = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8[vgs])
-let co_vsd = abs(@m.xdut.xmirror.xco.msky130_fd_pr__pfet_01v8[vds])
-let cas_vdsat = abs(@m.xdut.xmirror.xco.msky130_fd_pr__pfet_01v8[vdsat])
+let co_vsd = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8[vds])
+let cas_vdsat = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8[vdsat])
 print top_v a_v ma_vsd ma_vdsat mo_vsd mo_vdsat ca_vsd ca_vsg co_vsd cas_vdsat
 
 * Keep the first point
 let ma_id = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[id])
-let mo_id = abs(@m.xdut.xmirror.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+let mo_id = abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])
 let vref_v = v(vref)
 let offset_v = v(xdut.a) - v(xdut.b)
 let vdd_v = v(vdd)
@@ -43,7 +43,7 @@ let vdd_v = v(vdd)
 alter vdd dc = $&vdd_v + 0.1
 op
 let ma_step_ppm = (abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[id])/op1.ma_id - 1)*1e6
-let mo_step_ppm = (abs(@m.xdut.xmirror.xmo.msky130_fd_pr__pfet_01v8_lvt[id])/op1.mo_id - 1)*1e6
+let mo_step_ppm = (abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])/op1.mo_id - 1)*1e6
 let vref_step_uv = (v(vref) - op1.vref_v)*1e6
 let offset_step_uv = (v(xdut.a) - v(xdut.b) - op1.offset_v)*1e6
 let step_rejection_db = -20*log10(abs(vref_step_uv)*1e-6/0.1)

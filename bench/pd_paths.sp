@@ -20,11 +20,11 @@ Vstartup vdd vdd_startup 0
 Vladder vdd vdd_ladder 0
 Xqarray a eb 0 qarray
 Xbgres a b eb 0 bgres
-Xmirror g a b top probe ib pdb vdda vdd_mirror 0 mirror
-Xota b a g vbp pd pdb vdda vdd_ota 0 ota
+Xmirror g a b top probe ib pdb pdbuf vdd_mirror 0 mirror
+Xota b a g vbp pd pdb pdbuf vdd_ota 0 ota
 Xotabias vbp ib pdb 0 otabias
 Xladder top vref pd t0 t1 t2 t3 t4 vdd_ladder 0 ladder
-Xstartup a b g probe vbp ib pd pdb vdda vdd_startup 0 startup
+Xstartup a b g probe vbp ib pd pdb pdbuf vdd_startup 0 startup
 
 .control
 set num_threads=1
@@ -45,12 +45,13 @@ let ladder_na = i_ladder*1e9
 let trim_pin_na = i_trim*1e9
 print pd_na mirror_na ota_na startup_na ladder_na trim_pin_na
 
-* Drain current of each pfet on VDD at the end of the run
+* Drain current of each pfet on VDD or VDDA at the end of the run
 let mirror_ma1_na = abs(@m.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_ma2_na = abs(@m.xmirror.xma2.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_mb1_na = abs(@m.xmirror.xmb1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_mb2_na = abs(@m.xmirror.xmb2.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-let mirror_mo_na = abs(@m.xmirror.xmo.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let mirror_mo1_na = abs(@m.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+let mirror_mo2_na = abs(@m.xmirror.xmo2.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_mp_na = abs(@m.xmirror.xmp.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_mt_na = abs(@m.xmirror.xmt.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let mirror_mpd_na = abs(@m.xmirror.xmpd.msky130_fd_pr__pfet_01v8[id])*1e9
@@ -59,13 +60,13 @@ let ota_mp7_na = abs(@m.xota.xmp7.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let ota_mpd2_na = abs(@m.xota.xmpd2.msky130_fd_pr__pfet_01v8[id])*1e9
 let startup_mc0_na = abs(@m.xstartup.xmc0.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 let startup_mi1_na = abs(@m.xstartup.xmi1.msky130_fd_pr__pfet_01v8[id])*1e9
-print mirror_ma1_na mirror_ma2_na mirror_mb1_na mirror_mb2_na mirror_mo_na mirror_mp_na mirror_mt_na mirror_mpd_na
+print mirror_ma1_na mirror_ma2_na mirror_mb1_na mirror_mb2_na mirror_mo1_na mirror_mo2_na mirror_mp_na mirror_mt_na mirror_mpd_na
 print ota_mp11_na ota_mp7_na ota_mpd2_na startup_mc0_na startup_mi1_na
 
 * Where the pull-ups of VBP and G send their current
 let otabias_mb2_na = abs(@m.xotabias.xmb2.msky130_fd_pr__nfet_01v8[id])*1e9
 let otabias_msw_na = abs(@m.xotabias.xmsw.msky130_fd_pr__nfet_01v8[id])*1e9
-let ota_mn6_na = abs(@m.xota.xmn6.msky130_fd_pr__nfet_01v8[id])*1e9
+let ota_mn6_na = abs(@m.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 let startup_mk3_na = abs(@m.xstartup.xmk3.msky130_fd_pr__nfet_01v8[id])*1e9
 print otabias_mb2_na otabias_msw_na ota_mn6_na startup_mk3_na
 .endc

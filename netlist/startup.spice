@@ -1,17 +1,12 @@
 * Start-up and power-down control
 .include sizes.spice
-.subckt startup A B G PROBE VBP IB PD PDB VDDA VDD GND
+.subckt startup A B G PROBE VBP IB PD PDB PDBUF VDD GND
 
 * PD inverters, long channel for low leakage
 XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2 PDB PD GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI3 PDBUF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI4 PDBUF PDB GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* Power-down header of the mirror, amplifier and comparator supply
-* Every lvt PMOS on G or VBP sits at zero gate drive in PD and leaks about 1 nA per um at 110 C with
-* fast pfets, so their sources hang from VDDA, which this regular-Vt switch cuts in PD.
-XMH VDDA PDBUF VDD VDD sky130_fd_pr__pfet_01v8 w={w_head} l=0.35 ad={0.29*w_head} as={0.29*w_head} pd={2*(w_head+0.29)} ps={2*(w_head+0.29)}
+XMI4 PDBUF PDB GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so that PDBUF is an AC ground for the cascode gates and the switches
 
 * Wake kick of the amplifier bias
 * PDBUF falls only after PDB has released VBP, so the full swing reaches VBP and turns the bias
@@ -27,7 +22,8 @@ XRR4 r3 GND GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
 * Comparison of node A with the probe replica
 * The pair is regular-Vt so that, with both inputs at ground, CT sits high enough above K for the
 * kick mirror to conduct even with fast pfets and slow nfets at 0 C.
-XMC0 CT VBP VDDA VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb/2} l={l_pb} ad={0.29*w_pb/2} as={0.29*w_pb/2} pd={2*(w_pb/2+0.29)} ps={2*(w_pb/2+0.29)} $ half the bias branch
+XMC0 CC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={w_pb/2} l={l_pb} ad={0.29*w_pb/2} as={0.29*w_pb/2} pd={2*(w_pb/2+0.29)} ps={2*(w_pb/2+0.29)} $ half the bias branch
+XMCS CT PDBUF CC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the lvt tail in PD
 XMC1 GND A CT CT sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 K PROBE CT CT sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice MC1, so equal inputs at ground still sink
 

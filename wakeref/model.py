@@ -25,7 +25,7 @@ TNOM = 27.0
 FIT_TEMPS = tuple(np.arange(-7.5, 113.0, 10.0))
 COMPARE_TEMPS = macro.TEMPERATURES
 EMITTER_CURRENT = 2e-6
-LADDER_CURRENT = 2.3e-6
+LADDER_CURRENT = 4.6e-6
 R1_BIAS = (0.65, 0.596)
 SUPPLIES = (1.98, 1.62, 1.8)
 SUPPLY_STEPS = ((60e-6, 70e-6, 100e-6), (100e-6, 110e-6, 140e-6), (140e-6, 150e-6, 180e-6))
@@ -55,7 +55,7 @@ class Parameters:
     r3: float
     r3tc1: float
     r3tc2: float
-    ratio: float = 0.5
+    ratio: float = 1.0
     ratiotc1: float = 0.0
     ratiotc2: float = 0.0
     ratiov1: float = 0.0
@@ -270,7 +270,7 @@ def mirror_deck(head, vdd, params):
     step = FIT_TEMPS[1] - FIT_TEMPS[0]
     node_a, current = _poly(np.polyfit(temps, vbe, 4)), _poly(np.polyfit(temps, branch, 4))
     lines = ["* Model fit: output copy against the core branch", head, f"Vdd vdd 0 {vdd}",
-             "Xm g a b top probe ib vdd vdd 0 mirror",
+             "Xm g a b top probe ib vdd vdd vdd 0 mirror",
              f"Ba a 0 I={current}", f"Bb b 0 V={node_a}",
 
              # Servo G so that MA carries the branch current at the model's VBE. The bounds keep the

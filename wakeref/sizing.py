@@ -27,7 +27,7 @@ BIAS_CURRENT = BIAS_FLOOR + BIAS_SHARE
 TAIL_CURRENT = 6.4e-6
 STAGE2_CURRENT = 4.5e-6
 MILLER_CAP = 0.5e-12
-BALANCE_CAP = 0.3e-12
+BALANCE_CAP = 0.4e-12
 KICK_CAP = 0.8e-12
 RZ_TIMES = 3.0
 REPLICA_SHARE = 0.8
@@ -48,7 +48,7 @@ MIM_DENSITY = 2e-15
 RZ_WIDTH = 0.69
 RZ_UNITS = 4
 RB_WIDTH = 0.35
-HEADER_WIDTH = 40.0
+TAIL_SWITCH_WIDTH = 8.0
 REPLICA_WIDTH = 0.35
 
 
@@ -80,7 +80,7 @@ def sizes():
     put("w_mir", round(width, 2), f"gm/ID 6.5 at {UNIT_CURRENT * 1e6:g} uA, strong inversion for matching")
     put("l_mir", MIRROR_LENGTH, "matching and output resistance against gate load: longer puts the degeneration bypass near the crossover")
     put("l_deg", res_length(DEGENERATION / UNIT_CURRENT), f"{DEGENERATION:g} V of source degeneration")
-    put("w_cas", CASCODE_WIDTH, "regular-Vt cascode in weak inversion at one unit, gate on GND, VSG above A and TOP at every crossing")
+    put("w_cas", CASCODE_WIDTH, "regular-Vt cascode in weak inversion at one unit, gate on PDBUF (ground when active), VSG above A and TOP at every crossing")
     put("l_cas", CASCODE_LENGTH, "short, so VSG stays low enough for the unit's own headroom at ss")
 
     # Amplifier input pair and load
@@ -98,6 +98,7 @@ def sizes():
     put("l_pb", BIAS_LENGTH, "bias mirror length")
     put("w_pt", round(diode * TAIL_CURRENT / BIAS_CURRENT * TAIL_LENGTH / BIAS_LENGTH, 2), f"tail of {TAIL_CURRENT * 1e6:g} uA")
     put("l_pt", TAIL_LENGTH, "long, so the tail holds its current as VDD moves its drain at sf, 0 C")
+    put("w_ts", TAIL_SWITCH_WIDTH, "regular-Vt switch under the tail, cut in PD, about 20 mV at sf, 0 C")
     put("w_p7", round(diode * STAGE2_CURRENT / BIAS_CURRENT, 2), f"second stage of {STAGE2_CURRENT * 1e6:g} uA")
     vsg = gmid.vgs_for(PFET_LVT, BIAS_LENGTH, 12.0)
     put("l_rb", res_length((VDD - vsg) / BIAS_FLOOR, RB_WIDTH), f"floor of (VDD - {vsg:.3f} V)/{BIAS_FLOOR * 1e6:g} uA")
@@ -121,7 +122,7 @@ def sizes():
     replica = REPLICA_SHARE * 2 * R2_OVER_R1 * r1 / PROBE_SHARE / 4
     put("l_rep", res_length(replica, REPLICA_WIDTH), f"{REPLICA_SHARE:g} of 2 R2 at a half unit, in four narrow units that keep the probe fast")
     put("w_ck", round(math.sqrt(KICK_CAP / MIM_DENSITY), 2), f"{KICK_CAP * 1e12:.1f} pF from PDBUF, drops VBP about 0.5 V as PD falls")
-    put("w_head", HEADER_WIDTH, "power-down header of every lvt branch, about 10 mV at full current with sf transistors at 0 C")
+
     return found
 
 
