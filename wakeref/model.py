@@ -270,7 +270,7 @@ def mirror_deck(head, vdd, params):
     step = FIT_TEMPS[1] - FIT_TEMPS[0]
     node_a, current = _poly(np.polyfit(temps, vbe, 4)), _poly(np.polyfit(temps, branch, 4))
     lines = ["* Model fit: output copy against the core branch", head, f"Vdd vdd 0 {vdd}",
-             "Xm g a b top probe ib vdd vdd vdd 0 mirror",
+             "Xm g a b top probe ib vdd 0 vdd 0 mirror",
              f"Ba a 0 I={current}", f"Bb b 0 V={node_a}",
 
              # Servo G so that MA carries the branch current at the model's VBE. The bounds keep the
