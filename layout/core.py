@@ -153,13 +153,13 @@ def gates(cell, bars, y, extra=()):
 
 def ota(param):
     ring = {"guard": 1, "viagl": 100, "viagr": 100}
-    lvt = "pfet_01v8_lvt"
+    lvt, nlvt = "pfet_01v8_lvt", "nfet_01v8_lvt"
     devices = {
         "pair": (lvt, dict(w=param["w_in"] / 4, l=param["l_in"], nf=2, **ring)),
-        "load": ("nfet_01v8", dict(w=param["w_nl"] / 2, l=param["l_nl"], nf=1, **ring)),
-        "mn6": ("nfet_01v8", dict(w=param["w_n6"] / 2, l=param["l_nl"], nf=2, **ring)),
+        "load": (nlvt, dict(w=param["w_nl"] / 2, l=param["l_nl"], nf=1, **ring)),
+        "mn6": (nlvt, dict(w=param["w_n6"] / 2, l=param["l_nl"], nf=2, **ring)),
         "mp12": (lvt, dict(w=param["w_pb"], l=param["l_pb"], nf=1, **ring)),
-        "mp11": (lvt, dict(w=param["w_pt"] / 2, l=param["l_pb"], nf=2, **ring)),
+        "mp11": (lvt, dict(w=param["w_pt"] / 4, l=param["l_pt"], nf=4, **ring)),
         "mp7": (lvt, dict(w=param["w_p7"] / 2, l=param["l_pb"], nf=2, **ring)),
         # The switches have one gate contact each, so that a drain can leave on met1 past the gate.
         "mpd2": ("pfet_01v8", dict(w=1, l=0.5, nf=1, botc=0, **ring)),
@@ -247,17 +247,22 @@ def ota(param):
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
     label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
 
-    # Place the bias row, MP11 over the pair and MP7 over MN6
+    # Place the bias row, MP7 over MN6 and MP11 midway between MP12 and MP7
     mp12 = Placed(cell, cells["mp12"], pair[0].x, y_bias)
-    mp11 = Placed(cell, cells["mp11"], pair[3].strips[1] + 2.0, y_bias)
     mp7 = Placed(cell, cells["mp7"], mn6.x, y_bias)
+    (x0, _), (x1, _) = cells["mp11"].bounding_box()
+    mp11 = Placed(cell, cells["mp11"], (mp12.box[2] + mp7.box[0] - x0 - x1) / 2, y_bias)
     # MPD2 sits 1.6 um from MP7, since separate n-wells must be 1.27 um apart.
     mpd2 = Placed(cell, cells["mpd2"], mp7.box[2] + 1.6 - cells["mpd2"].bounding_box()[0][0], y_bias)
     mp12.diode(cell, 1, mp12.bottom)
-    vdd = mp12.rings + mp11.rings + mp7.rings + [mp12.strips[0], mpd2.rings[0], mpd2.strips[0]]
-    vdd += mp11.strips[::2] + mp7.strips[::2]
+
+    # Strap the wells and MPD2 to VDD, and the bias sources to VDDA
+    vdd = mp12.rings + mp11.rings + mp7.rings + [mpd2.rings[0], mpd2.strips[0]]
     strap(cell, y_bias, sorted(set(vdd)))
     label(cell, "met2", "VDD", mp12.rings[0], y_bias)
+    vdda = [mp12.strips[0]] + mp11.strips[::2] + mp7.strips[::2]
+    strap(cell, y_bias - 2, sorted(set(vdda)))
+    label(cell, "met2", "VDDA", mp12.strips[0], y_bias - 2)
 
     # Join VBP, and bring out PDB
     drain = mpd2.tall[2]
@@ -268,9 +273,11 @@ def ota(param):
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
     label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
 
-    # Drop S from the tail to the pair
-    x_s = mp11.strips[1]
-    via(cell, x_s, y_bias + 3, "met1", "met3")
+    # Join the tail drains, and drop S to the pair
+    # S drops from the right drain because the left one lies within 0.8 um of the X column on met3.
+    x_s = mp11.strips[3]
+    strap(cell, y_bias + 3, mp11.strips[1::2])
+    via(cell, x_s, y_bias + 3, "met2", "met3")
     wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias + 3)
     via(cell, x_s, y_pair - 4, "met2", "met3")
 
