@@ -163,6 +163,7 @@ def ota(param):
         "mp7": (lvt, dict(w=param["w_p7"] / 2, l=param["l_pb"], nf=2, **ring)),
         # The switches have one gate contact each, so that a drain can leave on met1 past the gate.
         "mpd2": ("pfet_01v8", dict(w=1, l=0.5, nf=1, botc=0, **ring)),
+        "mps": ("pfet_01v8", dict(w=param["w_ts"], l=0.5, nf=1, botc=0, **ring)),
         "mnd1": ("nfet_01v8", dict(w=1, l=0.5, nf=1, topc=0, **ring)),
         "rz": ("res_high_po_0p69", dict(l=param["l_rz"], nx=4)),
         "cc": ("cap_mim_m3_1", dict(w=param["w_cc"], l=param["w_cc"])),
@@ -247,22 +248,24 @@ def ota(param):
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
     label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
 
-    # Place the bias row, MP7 over MN6 and MP11 midway between MP12 and MP7
+    # Place the bias row, MP7 over MN6 and then MPS and MP11 evenly between MP12 and MP7
+    # The even spread leaves 1.58 um between n-wells, just above their spacing of 1.27 um.
     mp12 = Placed(cell, cells["mp12"], pair[0].x, y_bias)
     mp7 = Placed(cell, cells["mp7"], mn6.x, y_bias)
-    (x0, _), (x1, _) = cells["mp11"].bounding_box()
-    mp11 = Placed(cell, cells["mp11"], (mp12.box[2] + mp7.box[0] - x0 - x1) / 2, y_bias)
+    (s0, _), (s1, _) = cells["mps"].bounding_box()
+    (t0, _), (t1, _) = cells["mp11"].bounding_box()
+    gap = snap((mp7.box[0] - mp12.box[2] - (s1 - s0) - (t1 - t0)) / 3)
+    mps = Placed(cell, cells["mps"], mp12.box[2] + gap - s0, y_bias)
+    mp11 = Placed(cell, cells["mp11"], mps.box[2] + gap - t0, y_bias)
     # MPD2 sits 1.6 um from MP7, since separate n-wells must be 1.27 um apart.
     mpd2 = Placed(cell, cells["mpd2"], mp7.box[2] + 1.6 - cells["mpd2"].bounding_box()[0][0], y_bias)
     mp12.diode(cell, 1, mp12.bottom)
 
-    # Strap the wells and MPD2 to VDD, and the bias sources to VDDA
-    vdd = mp12.rings + mp11.rings + mp7.rings + [mpd2.rings[0], mpd2.strips[0]]
+    # Strap the wells, the bias sources and MPD2 to VDD
+    vdd = mp12.rings + mps.rings + mp11.rings + mp7.rings + [mp12.strips[0], mpd2.rings[0], mpd2.strips[0]]
+    vdd += mp11.strips[::2] + mp7.strips[::2]
     strap(cell, y_bias, sorted(set(vdd)))
     label(cell, "met2", "VDD", mp12.rings[0], y_bias)
-    vdda = [mp12.strips[0]] + mp11.strips[::2] + mp7.strips[::2]
-    strap(cell, y_bias - 2, sorted(set(vdda)))
-    label(cell, "met2", "VDDA", mp12.strips[0], y_bias - 2)
 
     # Join VBP, and bring out PDB
     drain = mpd2.tall[2]
@@ -273,13 +276,17 @@ def ota(param):
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
     label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
 
-    # Join the tail drains, and drop S to the pair
-    # S drops from the right drain because the left one lies within 0.8 um of the X column on met3.
-    x_s = mp11.strips[3]
-    strap(cell, y_bias + 3, mp11.strips[1::2])
-    via(cell, x_s, y_bias + 3, "met2", "met3")
-    wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias + 3)
+    # Join the tail drains to MPS as ST, and drop S from MPS to the pair
+    strap(cell, y_bias + 3, [mps.strips[1], *mp11.strips[1::2]])
+    x_s = mps.strips[0]
+    via(cell, x_s, y_bias - 2, "met1", "met3")
+    wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias - 2)
     via(cell, x_s, y_pair - 4, "met2", "met3")
+
+    # Bring out PDBUF
+    bar = mps.top[0]
+    wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mps.box[3] + 0.6)
+    label(cell, "met1", "PDBUF", (bar[0] + bar[2]) / 2, mps.box[3] + 0.6)
 
     # Join G from MP7 and MN6 to Rz
     x_g = mn6.strips[1]

@@ -66,16 +66,16 @@ The loop's gain margin and its closed-loop poles at each corner are in the desig
 
 ## Core layout
 
-The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`. It takes the MOSFETs, the Rz units and the MIM capacitor from Magic's device generators at the sizes of `netlist/sizes.spice`, and places the kit's fixed pnp cell 25 times. Q1 is in the centre of the array, the eight Q2 units are around it, and 16 dummies with every terminal on GND form the outer ring. The input pair and the NMOS mirror load are each drawn as A B B A with a dummy at each end, and the input pair has its own n-well on its common source S.
+The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`. It takes the MOSFETs, the Rz units and the MIM capacitor from Magic's device generators at the sizes of `netlist/sizes.spice`, and places the kit's fixed pnp cell 25 times. Q1 is in the centre of the array, the eight Q2 units are around it, and 16 dummies with every terminal on GND form the outer ring. The input pair and the NMOS mirror load are each drawn as A B B A with a dummy at each end, and the input pair has its own n-well on its common source S. The tail switch MPS sits beside the tail MP11 in the bias row, so the node ST between them stays short.
 
 ![The drawn core, ota on the left and qarray on the right](doc/core_layout.png)
 
 | Cell | Ports | Area | Extracted wiring |
 |---|---|---|---|
-| `ota` | INP INN G VBP PD PDB VDD GND | 3686 um² | 232 fF |
+| `ota` | INP INN G VBP PD PDB PDBUF VDD GND | 3589 um² | 277 fF |
 | `qarray` | EA EB GND | 1086 um² (33 um square) | 11 fF |
 
-`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists (CI run of this revision):
+`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists (sign-off run of this revision):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
