@@ -15,10 +15,10 @@ Xbias vbp ib pdb 0 otabias
 * Inputs near the VBE of the core, through 1 kohm
 Vcm cm 0 0.7
 Rinp cm inp 1k
-Xdut inp inn g vbp pd pdb vdd vdd 0 ota
+Xdut inp inn g vbp pd pdb 0 vdd 0 ota
 
 * Load: the mirror itself, drains held near their operating levels
-Xload g drain drain drain drain drain pdb vdd vdd 0 mirror
+Xload g drain drain drain drain drain pdb 0 vdd 0 mirror
 Vdrain drain 0 0.7
 
 * Hold G about 1.05 V below VDD, as in the core, by DC feedback that opens above a millihertz

@@ -79,8 +79,8 @@ The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 80.5 dB | 79.9 dB | 79.8 dB |
-| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 22.2 MHz | 22.1 MHz | 20.0 MHz |
+| Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 76.2 dB | 75.7 dB | 76.7 dB |
+| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 30.5 MHz | 34.6 MHz | 21.4 MHz |
 | Delta-VBE of Q1 against the eight Q2 units, 27 C | 52.5 to 56.5 mV | 54.45 mV | 54.47 mV | 54.43 mV |
 
 The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV and fails the delta-VBE row. The picture is drawn from the GDS by `doc/core_layout.py`, with KLayout's Python module (`$PYTHON_EXE doc/core_layout.py` after `make gds`).
