@@ -4,7 +4,7 @@
 
 * Supply and output branch
 Vdd vdd 0 {vdd}
-Iout 0 top 2.3u
+Iout 0 top 4.6u
 
 Xladder top vref pd t0 t1 t2 t3 t4 vdd 0 ladder
 Cload vref 0 2p

@@ -23,18 +23,18 @@ module wakeref(VREF, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, GND);
     parameter real dvbe2 = 0;
 
     // core resistors and the ladder's total, quadratic in temperature
-    parameter real r1 = 25.61e3 from (0:inf);
+    parameter real r1 = 26.04e3 from (0:inf);
     parameter real r1tc1 = 5.015e-4;
     parameter real r1tc2 = 1.2e-6;
-    parameter real r2 = 282.7e3 from (0:inf);
+    parameter real r2 = 278.7e3 from (0:inf);
     parameter real r2tc1 = 5.021e-4;
     parameter real r2tc2 = 1.2e-6;
-    parameter real r3 = 279.6e3 from (0:inf);
-    parameter real r3tc1 = 3.738e-4;
-    parameter real r3tc2 = 0.9e-6;
+    parameter real r3 = 139.9e3 from (0:inf);
+    parameter real r3tc1 = 4.048e-4;
+    parameter real r3tc2 = 0.97e-6;
 
     // output copy MO against MA, with its supply and temperature terms
-    parameter real ratio = 0.5 from (0:inf);
+    parameter real ratio = 1.0 from (0:inf);
     parameter real ratiotc1 = 0;
     parameter real ratiotc2 = 0;
     parameter real ratiov1 = 0;
@@ -49,14 +49,14 @@ module wakeref(VREF, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, GND);
     parameter real vos = 0;
 
     // wake-up: start-up delay, loop pole, output resistance into the load
-    parameter real tdelay = 2.6e-6 from (0:inf);
-    parameter real tau = 0.4e-6 from (0:inf);
-    parameter real rout = 262e3 from (0:inf);
+    parameter real tdelay = 0.03e-6 from (0:inf);
+    parameter real tau = 0.23e-6 from (0:inf);
+    parameter real rout = 131e3 from (0:inf);
     parameter real vddon = 1.2 from (0:inf);
 
     // supply current, active and in power-down
-    parameter real iq = 30e-6 from [0:inf);
-    parameter real ipd = 60e-9 from [0:inf);
+    parameter real iq = 31e-6 from [0:inf);
+    parameter real ipd = 20e-9 from [0:inf);
 
     real dt, tratio, vt, dvbe, rr1, rr2, rr3, ie, vbe, ibranch;
     real supply, dv, copy, code, tap, target, enable, kick;
