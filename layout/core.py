@@ -163,7 +163,7 @@ def ota(param):
         "mp7": (lvt, dict(w=param["w_p7"] / 2, l=param["l_pb"], nf=2, **ring)),
         # The switches have one gate contact each, so that a drain can leave on met1 past the gate.
         "mpd2": ("pfet_01v8", dict(w=1, l=0.5, nf=1, botc=0, **ring)),
-        "mps": ("pfet_01v8", dict(w=param["w_ts"], l=0.5, nf=1, botc=0, **ring)),
+        "mps": ("pfet_01v8", dict(w=param["w_ts"] / 3, l=0.5, nf=3, botc=0, **ring)),
         "mnd1": ("nfet_01v8", dict(w=1, l=0.5, nf=1, topc=0, **ring)),
         "rz": ("res_high_po_0p69", dict(l=param["l_rz"], nx=4)),
         "cc": ("cap_mim_m3_1", dict(w=param["w_cc"], l=param["w_cc"])),
@@ -249,8 +249,9 @@ def ota(param):
     label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
 
     # Place the bias row, MP7 over MN6 and then MPS and MP11 evenly between MP12 and MP7
-    # The even spread leaves 1.58 um between n-wells, just above their spacing of 1.27 um.
-    mp12 = Placed(cell, cells["mp12"], pair[0].x, y_bias)
+    # MP12 sits 0.8 um left of the pair, so that the even spread leaves 1.32 um between n-wells,
+    # just above their spacing of 1.27 um.
+    mp12 = Placed(cell, cells["mp12"], pair[0].x - 0.8, y_bias)
     mp7 = Placed(cell, cells["mp7"], mn6.x, y_bias)
     (s0, _), (s1, _) = cells["mps"].bounding_box()
     (t0, _), (t1, _) = cells["mp11"].bounding_box()
@@ -277,16 +278,16 @@ def ota(param):
     label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
 
     # Join the tail drains to MPS as ST, and drop S from MPS to the pair
-    strap(cell, y_bias + 3, [mps.strips[1], *mp11.strips[1::2]])
+    strap(cell, y_bias + 3, [*mps.strips[1::2], *mp11.strips[1::2]])
+    strap(cell, y_bias - 2, mps.strips[::2])
     x_s = mps.strips[0]
-    via(cell, x_s, y_bias - 2, "met1", "met3")
+    via(cell, x_s, y_bias - 2, "met2", "met3")
     wire(cell, "met3", x_s, y_pair - 4, x_s, y_bias - 2)
     via(cell, x_s, y_pair - 4, "met2", "met3")
 
     # Bring out PDBUF
-    bar = mps.top[0]
-    wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mps.box[3] + 0.6)
-    label(cell, "met1", "PDBUF", (bar[0] + bar[2]) / 2, mps.box[3] + 0.6)
+    gates(cell, mps.top, mps.box[3] + 0.6)
+    label(cell, "met1", "PDBUF", (mps.top[0][0] + mps.top[0][2]) / 2, mps.box[3] + 0.6)
 
     # Join G from MP7 and MN6 to Rz
     x_g = mn6.strips[1]

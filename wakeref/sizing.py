@@ -48,7 +48,7 @@ MIM_DENSITY = 2e-15
 RZ_WIDTH = 0.69
 RZ_UNITS = 4
 RB_WIDTH = 0.35
-TAIL_SWITCH_WIDTH = 8.0
+TAIL_SWITCH_WIDTH = 40.0
 REPLICA_WIDTH = 0.35
 
 
@@ -98,7 +98,7 @@ def sizes():
     put("l_pb", BIAS_LENGTH, "bias mirror length")
     put("w_pt", round(diode * TAIL_CURRENT / BIAS_CURRENT * TAIL_LENGTH / BIAS_LENGTH, 2), f"tail of {TAIL_CURRENT * 1e6:g} uA")
     put("l_pt", TAIL_LENGTH, "long, so the tail holds its current as VDD moves its drain at sf, 0 C")
-    put("w_ts", TAIL_SWITCH_WIDTH, "regular-Vt switch under the tail, cut in PD, about 20 mV at sf, 0 C")
+    put("w_ts", TAIL_SWITCH_WIDTH, "regular-Vt switch under the tail, cut in PD, under 10 mV at sf, 0 C, where the tail has the least headroom")
     put("w_p7", round(diode * STAGE2_CURRENT / BIAS_CURRENT, 2), f"second stage of {STAGE2_CURRENT * 1e6:g} uA")
     vsg = gmid.vgs_for(PFET_LVT, BIAS_LENGTH, 12.0)
     put("l_rb", res_length((VDD - vsg) / BIAS_FLOOR, RB_WIDTH), f"floor of (VDD - {vsg:.3f} V)/{BIAS_FLOOR * 1e6:g} uA")
