@@ -38,14 +38,14 @@ MOSFETS = {
     "switch_p": ("pfet_01v8", 1, 0.15, "tree switch"),
     "inverter_n": ("nfet_01v8", 1, 2, "long, low leakage"),
     "inverter_p": ("pfet_01v8", 2, 2, "long, low leakage"),
-    "clamp": ("nfet_01v8", 4, 1, "PD clamp"),
+    "clamp": ("nfet_01v8", 8, 1, "PD clamp"),
 }
 GROUP_REASONS = {
     "inverters": "Long channels keep the off leakage near 10 pA at ff 110 C and still swing a bit line in 10 ns at ss.",
     "switches": ("Transmission gates of 1 um at minimum length. The tree carries no DC current, so its on-resistance only adds to the "
                  "output time constant, and the small junctions on the VDD well and the small gates on the bit lines "
                  "keep supply ripple off the taps."),
-    "clamp": "Holds VREF under 3 mV against the full branch current, with 40 pA of junction leakage when off.",
+    "clamp": "Holds VREF under 3 mV against the full output current of both MO units, with about 80 pA of junction leakage when off.",
 }
 DIFFUSION = 0.29
 
