@@ -1,10 +1,10 @@
 # wakeref
 
-wakeref is a sub-1 V bandgap voltage reference hard macro in SKY130 with power-down and a defined wake-up. It delivers 0.600 V, trimmed at 27 C, to the clock and regulator blocks of a processor die, from a 1.62 V to 1.98 V supply over 0 C to 110 C. The core is a Banba current-mode bandgap: a two-stage Miller amplifier forces the emitter of one pnp (node A) and the top of R1 above eight pnps (node B) to the same voltage, so each branch carries a PTAT current ΔVBE/R1 plus a CTAT current VBE/R2. A half-size copy of the branch current flows into the trim ladder R3, and a 5-bit tap of it is VREF.
+wakeref is a sub-1 V bandgap voltage reference hard macro in SKY130 with power-down and a defined wake-up. It delivers 0.600 V, trimmed at 27 C, to the clock and regulator blocks of a processor die, from a 1.62 V to 1.98 V supply over 0 C to 110 C. The core is a Banba current-mode bandgap: a two-stage Miller amplifier forces the emitter of one pnp (node A) and the top of R1 above eight pnps (node B) to the same voltage, so each branch carries a PTAT current ΔVBE/R1 plus a CTAT current VBE/R2. A full copy of the branch current flows into the trim ladder R3, and a 5-bit tap of it is VREF.
 
 ```
  VDD ──┬──────────┬──────────┬────────────┬─────────────┐
-     MA (2)     MB (2)     MO (1)      MPROBE (1)     MT (1)
+     MA (2)     MB (2)     MO (2)      MPROBE (½)     MT (½)
        │          │          │            │             │
        A          B         TOP         PROBE           IB ── otabias: NMOS mirror
    Q1 ∥ R2a   R1 ─ Q2(x8)   R3 ladder   R2 replica            + resistor floor ── VBP
@@ -12,13 +12,14 @@ wakeref is a sub-1 V bandgap voltage reference hard macro in SKY130 with power-d
        └─ in- ─ OTA ─ in+ ───┘ TG tree ── VREF ── 2 pF         load, start-up pair)
                   │               ▲
                   └──► G      TRIM[4:0]        start-up: pair compares PROBE with A, and
-                                               NMOS sinks pull G and B down until PROBE passes A
-                                               PD: G and VBP to VDD, floor cut, VREF to GND
+                                               NMOS sinks pull G, B and VBP down until PROBE passes A
+                                               PD: G and VBP to VDD, floor cut, cascodes and tails
+                                               cut by PDBUF, VREF to GND; PD falling kicks VBP
 ```
 
-Every mirror device on G is a degenerated pfet_01v8_lvt. The units into A, B and TOP each drive their node through a pfet_01v8 cascode with its gate on GND, so MO copies MA and MB at the same drain voltage over the whole supply range. The amplifier's bias is mostly a copy of one core unit, which keeps its gain-bandwidth nearly the same over the corners, plus a small floor from a resistor, which keeps it running while the core carries no current.
+Every mirror device on G is a degenerated pfet_01v8_lvt. The units into A, B and TOP each drive their node through a pfet_01v8 cascode, so MO copies MA and MB at the same drain voltage over the whole supply range. The cascode gates sit on PDBUF, a buffered copy of PD, which is ground while the macro runs and cuts the units in power-down. The two MO units feed a ladder of half the resistance that one unit would need, which halves the tap resistance that VREF settles through. The probe unit MPROBE and the bias unit MT are half units. The amplifier's bias is mostly a copy of the half unit MT, which keeps its gain-bandwidth nearly the same over the corners, plus a small floor from a resistor, which keeps it running while the core carries no current.
 
-The start-up is a PMOS probe unit into a replica of R2, a small pair that compares the probe voltage with node A, and two NMOS pull-downs driven from the pair's current. While the core is off or in its dead zone (pnps not yet conducting), one pull-down sinks current from G, which breaks the zero-current state, and the other sinks current from node B, which the amplifier reads as a request for more current. Both fade together as the probe voltage passes node A, near two thirds of the final current, so no switch is released and the amplifier is already pulling G down when the kick goes.
+The start-up is a PMOS probe unit into a replica of R2, a small regular-Vt pair that compares the probe voltage with node A, and NMOS pull-downs driven from the pair's current. While the core is off or in its dead zone (pnps not yet conducting), one pull-down sinks current from G, which breaks the zero-current state, one sinks current from node B, which the amplifier reads as a request for more current, and one sinks current from VBP, which holds the amplifier's bias up. All fade together as the probe voltage passes node A, near two thirds of the final current, so no switch is released and the amplifier is already pulling G down when the kick goes. As PD falls, a 0.8 pF capacitor from PDBUF drops VBP by about 0.5 V, so the amplifier and the comparator are biased at once rather than after the floor has charged VBP.
 
 ## Pins
 
@@ -26,7 +27,7 @@ The start-up is a PMOS probe unit into a replica of R2, a small pair that compar
 |---|---|---|
 | VDD | supply | 1.62 V to 1.98 V |
 | GND | ground | substrate and analog ground |
-| VREF | output | 0.600 V after trim, drives 2 pF, source resistance up to 333 kΩ (the tap) |
+| VREF | output | 0.600 V after trim, drives 2 pF, source resistance about 140 kΩ of string at code 31 plus the switch tree |
 | PD | input | power-down, active high, CMOS levels of VDD |
 | TRIM4 to TRIM0 | input | static trim code, TRIM0 is the least significant bit, 16 is the mid code |
 

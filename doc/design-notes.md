@@ -66,3 +66,58 @@ The power-down current is highest with ff transistors at 110 C and 1.98 V, where
 | Other devices | 0.1 nA |
 
 The crossings record, in its section on power-down leakage, gives the same split by device.
+
+## Wake-up within 4 us
+
+The wake-up from PD took 7.70 us at its slowest crossing, ff transistors with high passives at 0 C and 1.62 V. The waveforms of that case showed two halves of about 4 us each. For the first 4 us the core was off: VBP fell through the 4 Mohm floor, and the kick then pulled G down at only 0.2 V/us, because at zero core current its sink is a multiple of the floor current and fights the second-stage pull-up MP7, which is the same multiple. For the second half the core was on and VREF settled through the tap resistance into 2 pF with a time constant of 0.72 us.
+
+The tap's time constant is VREF over the output current, whatever the string, so it was halved by a second MO unit into a string of half the resistance. The two half units MPROBE and MT pay for that unit's current. The start-up was made fast by three changes. A 0.8 pF MIM capacitor from PDBUF, a buffered copy of PD that falls only after PDB has released VBP, drops VBP by about 0.5 V as PD falls, so the bias is on at once. The comparator pair is regular-Vt, so that its common source sits high enough above the kick diode for the kick to work at every corner (next note). The kick mirror is 1 um long, which quarters the gate load on K. A sink on VBP driven from K (MK4) holds the bias up while the kick lasts.
+
+With these, the core is up about 1 us after PD falls at ss, and the wake-up is 2.0 us at tt, 2.8 us at ss, 1.7 us at ff and at most 3.1 us at the crossings (the crossings record), with no overshoot. The same run took 7.70 us before.
+
+## Start-up stalled with fast pfets and slow nfets at 0 C
+
+Halving the comparator tail MC0 to save current left the macro at zero current at fs transistors with low passives, 0 C and 1.62 V (the kit's fs section has slow nfets and fast pfets). With both inputs at ground, the lvt pair's common source CT sits one lvt VSG above ground, 0.35 V at that corner, while the kick diode MK1 needs 0.67 V. MC2 was therefore in triode and passed almost nothing into K. The pair is now regular-Vt (CT near 0.98 V at that corner), and the tail is back at half the bias branch. At the operating point the regular-Vt pair leaves CT near VDD, so MC0 runs in triode and draws 0.7 uA instead of 1.1 uA.
+
+## Gain margin
+
+The plan expected narrow degeneration units to raise the gain margin, because their own capacitance would bypass them less. Units of 0.69 um instead of 1 um lowered it instead (7.72 to 7.57 dB at tt, 6.69 to 6.62 dB at ff, schematic). The kit lumps the body capacitance at the ends of a unit, about 18 fF at the source of each 110 kohm unit, which puts the bypass near 80 MHz, far above the phase crossing near 9 MHz. Splitting the return ratio into the amplifier and the core showed the two causes at 9 MHz: the amplifier had 35 degrees of lag beyond its dominant pole, which a hand estimate puts on a pole of Rz against the gate of MN6 near 12 MHz, and node B lagged node A by about 20 degrees, so that their difference lagged by 34 degrees.
+
+The fix has four parts: MN6 at 3 um instead of 4 um, which lowers the gate load on X, Cc of 0.5 pF instead of 0.34 pF, 0.4 pF on node A, which rolls off A above the crossover so that the difference of B and A lags less, and Rz at 2.1/gm6 instead of 3/gm6. A scan of the loop over every process, passive corner and end of the temperature and supply ranges found the lowest gain margin at 0 C and 1.98 V with low resistors, where the bias, and with it the crossover, is highest. Rz at 3/gm6 gave 9.4 dB there, and 2.1/gm6 gives 10.0 dB, still above 1/gm6. The extracted core gives 11.7, 12.7 and 10.7 dB at tt, ss and ff (`make poles`).
+
+The capacitor on node A slows the start-up, because in the dead zone node A then lags the probe replica and the kick releases earlier. At 0.6 pF and with the first, weaker kick the wake-up at ff transistors, high passives and 0 C grew from 3.0 to 5.6 us. It is held at 0.4 pF.
+
+## Systematic offset of a short second stage
+
+With MN6 at 2 um against a 4 um load, the amplifier's offset V(A) − V(B) was 227 uV at tt and 27 C but 666 uV at fs, 110 C and 1.98 V. MN6's drain is G, which lies between 0.4 V and 1.1 V over the corners, while MN4's drain is X, so their currents part with channel-length modulation. VREF then fell 2 mV more at 110 C at fs than at the other crossings, where TC was 37 to 41 ppm/C against 30 to 36 ppm/C elsewhere (before R2/R1 was centred again, below). A 2 um load would have matched MN6, but it raised the untrimmed sigma from 10.1 to 14.0 mV against the 4 um load. The load and MN6 are now both 3 um long, which keeps the offset under 61 uV at those points and the untrimmed sigma near 11 mV (both from hand-run transients of 30 seeds at tt).
+
+## Amplifier input pair at fast pfets and 110 C
+
+At fs, 110 C and 1.98 V the loop gain was 47.8 dB, 12 dB below every other crossing, PSRR at DC 45.9 dB and TC 30.0 ppm/C. There the lvt pair's VSG is only 0.22 V, so its common source S (0.77 V) sat 0.15 V above X, which the regular-Vt load held at 0.62 V with slow nfets. The pair was at the edge of saturation. The load and MN6 are now lvt, which brings X to 0.52 V, and the crossing gives 58.3 dB of loop gain, 59.9 dB at DC and 20.5 ppm/C.
+
+## Tail headroom with slow pfets at 0 C
+
+At sf, 0 C and 1.62 V the tail had 0.21 V across it, because the slow lvt pair needs 0.67 V of VSG there. PSRR at DC was 53.3 dB with an 8 um tail switch. The tail is 4 um long, which doubles its output resistance, and its power-down switch is 40 um wide, which by hand estimate cuts its drop from about 35 mV to under 10 mV. The crossing now gives 55.2 dB.
+
+## A supply header for power-down
+
+The first cut of the power-down fix hung the sources of every lvt branch from VDDA, cut from VDD by one regular-Vt header. It left 53 nA at fs, 110 C and 1.98 V. In PD the pull-ups hold G and VBP at VDD, and MP7 and MP12, whose drains are G and VBP, then conducted from VDD into the cut rail (34.8 nA and 17.0 nA). By hand estimate, a header drop of 10 mV would also have shifted the bias mirror by about 12 % against any device on VDD. The cascodes of MA, MB and MO now have their gates on PDBUF, ground when active and VDD in PD, and the amplifier tail and the comparator tail each have a regular-Vt switch in their drain, where its drop leaves the mirror ratio alone. PDBUF is driven by a 4 um NMOS, because with the first 0.5 um driver it was no AC ground: the cascode gates and the kick capacitor then coupled the mirror to VBP and cost 0.2 to 0.4 dB of gain margin.
+
+## Temperature coefficient after the ladder change
+
+The 2.85 um ladder units have a smaller head share (20.2 % against 26.3 %), so R3's tempco rose by about 30 ppm/C against the core resistors, and the trimmed curve tilted up with temperature (30.6 to 40.8 ppm/C). R2/R1 went from 10.90 to 10.70 and the PTAT current to 2.062 uA, which centres the untrimmed VREF at 604 mV at tt and gives 18.6 to 23.2 ppm/C at the crossings.
+
+## Power-down current at fs, 110 C and 1.98 V
+
+The kit's fs section has fast pfets, whose lvt devices leak about three times as much as at ff. Before the change the macro drew 176.9 nA there, 89.7 nA of it through the amplifier tail and 68 nA through the six mirror units. It now draws 21.8 nA (`CORNER=fs RES=low CAP=low TEMP=110 VDD=1.98 python3 -m wakeref.bench deck bench/pd_paths.sp`):
+
+| Path | Current |
+|---|---|
+| Half units MPROBE and MT, into PROBE and into the otabias diode | 10.9 nA |
+| Pull-up MPD2 of VBP, sunk by the otabias mirror MB2, which copies MT's leakage | 9.3 nA |
+| Ladder switch junctions and bit inverters | 1.0 nA |
+| Six cascoded mirror units, cut by their cascodes | 0.3 nA |
+| Second stage MN6 and the kick sink MK3, from G through MPD | 0.1 nA |
+| Tails MP11 and MC0, cut by their switches | under 0.01 nA |
+
+The same deck gives 8.9 nA at ff, 110 C and 1.98 V.

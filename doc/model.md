@@ -25,9 +25,9 @@ Every parameter but `vddon` and `vos` is fitted at one corner from transistor ru
 | nf | emission coefficient | `qarray` at 2 uA and 4 uA |
 | dvbe0, dvbe1, dvbe2 | ΔVBE of Q1 against the eight Q2 units at equal currents | `qarray` at 2 uA, over temperature |
 | r1, r2 with tc1, tc2 | R1 and one R2 string | `bgres` with its nodes held at 0.65 V and 0.596 V (the body has no measurable voltage coefficient) |
-| r3 with tc1, tc2 | total resistance of the ladder | `ladder` at code 16 with 2.3 uA into TOP |
+| r3 with tc1, tc2 | total resistance of the ladder | `ladder` at code 16 with 4.6 uA into TOP |
 | tap16, tapstep | tap ratio at code 16 and its step | `ladder` at every code, 27 C |
-| ratio with tc1, tc2 | output copy MO against the two MA units | `mirror` with node A held at the model's VBE and sunk by the model's branch current, G servoed, TOP into the ladder |
+| ratio with tc1, tc2 | output copy, the two MO units against the two MA units | `mirror` with node A held at the model's VBE and sunk by the model's branch current, G servoed, TOP into the ladder |
 | ratiov1, ratiov2 | line sensitivity of VREF | whole macro, supply stepped slowly to 1.98 V, 1.62 V and 1.80 V after the wake-up |
 | tdelay, tau, iq, ipd | start-up delay, loop pole, supply current | whole macro, wake-up from PD as in `bench/wake.sp` |
 | rout | tap resistance | tap16 · r3 |
@@ -48,13 +48,13 @@ make model CORNER=tt
 
 which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
 
-The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 8204e73, with the cascoded mirror units (the extracted core and schematic blocks, as in the sign-off run):
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 89e4926, with the output copy of two MO units and the start-up of 4 us (the extracted core and schematic blocks, as in the sign-off run):
 
 | Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
 |---|---|---|---|---|---|
-| tt | 14 | 0.359 mV | 110 C | 6.02 us | 5.60 us |
-| ss | 15 | 0.302 mV | 0 C | 6.97 us | 6.43 us |
-| ff | 13 | 0.847 mV | 110 C | 4.68 us | 4.30 us |
+| tt | 14 | 0.448 mV | 110 C | 2.02 us | 1.82 us |
+| ss | 13 | 0.374 mV | 110 C | 2.81 us | 3.06 us |
+| ff | 15 | 0.528 mV | 110 C | 1.67 us | 1.38 us |
 
 When the mirror units were cascoded, the model bench first failed at tt: the mirror run's temperature sweep jumped at 112.5 C to a solution with G near −58 kV and node A at −28 V, so the check that node A sits at the model's VBE refused the run. The servo on G is now bounded between GND and VDD, and the sweep holds node A at the model's VBE at every point.
 
