@@ -5,7 +5,7 @@
 * PD inverters, long channel for low leakage
 XMI1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2 PDB PD GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMI3 PDBUF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3 PDBUF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so that a PD pulse of tens of ns still lifts PDBUF and the kick capacitor
 XMI4 PDBUF PDB GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so that PDBUF is an AC ground for the cascode gates and the switches
 
 * Wake kick of the amplifier bias
