@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). The miss of the stretch bar on PSRR at DC at the hot, low-supply crossings was closed last (16). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
+The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). The miss of the stretch bar on PSRR at DC at the hot, low-supply crossings was closed next (16). The margins at every crossing and the wake-up of 4 us come last, with the plan's findings on them (17 to 19) and a review of the changed design (20 to 24). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,110 @@ The plan of the macro was reviewed before design work by reading and hand analys
      - minor
      - MA, MB and MO drive their nodes through pfet_01v8 cascodes (16/0.5 um) with the gate on GND and the well on the source, so every unit sees the cascode's VSG at its drain. R2/R1 went from 11.04 to 10.90 to keep the trimmed curve centred. PSRR at DC is now at least 56.0 dB at every crossing.
      - ``make crossings`` (PSRR DC column), and ``bench/mirror_step.sp`` through ``python3 -m wakeref.bench deck`` for the headroom of each unit and cascode, also with the largest-offset seeds 17 and 25 at ff transistors with high passives, 110 C and 1.62 V (the crossings record). psrr_dc at every corner on the extracted core.
+
+Margins at every crossing
+-------------------------
+
+The margins were then raised at every corner and crossing, including the kit's process skews sf and fs, and the wake-up brought within 4 us. Each target below gives the failing case before the change, the fix and the run that covers it. The design notes give each cause in full, and the crossings record gives every figure at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - Target
+     - Failing case before
+     - Fix
+     - Test or run
+   * - Wake-up from PD and start-up on a 1 us ramp within 4 us, every mismatch sample, no overshoot
+     - 7.70 us at ff transistors, high passives, 0 C, 1.62 V, and 7.35 us over 30 samples at ss. About 4 us went before the core was on, and the tap settled with a time constant of 0.72 us.
+     - Two MO units into a ladder of half the resistance, half units for MPROBE and MT, a kick of VBP by 0.8 pF from PDBUF as PD falls, a regular-Vt comparator pair, a 1 um kick mirror with a sink on VBP.
+     - Own rows wake_pd_fast, ramp_1us_fast and their overshoot rows at every corner, and the 30-sample rows at ss and ff. Wake-up and ramp columns of the crossings.
+   * - Gain margin of 10 dB with phase margin of 60 degrees
+     - 6.7 dB at a crossing and 7.0 dB at ff on the extracted core.
+     - MN6 at 3 um, Cc of 0.5 pF, 0.4 pF on node A, Rz at 2.1/gm6. Narrow degeneration units did not help.
+     - Own rows loop_gm and loop_pm_margin at every corner, ``make poles``, the GM column of the crossings.
+   * - Power-down current of 100 nA, sf and fs at 110 C and 1.98 V included
+     - 176.9 nA at fs, 110 C, 1.98 V (fast pfets), 89.7 nA of it through the amplifier tail.
+     - Cascode gates of MA, MB and MO on PDBUF, regular-Vt switches in the drains of the two tails.
+     - PD column of the crossings, ``bench/pd_paths.sp`` at fs, 110 C, 1.98 V (21.8 nA).
+   * - Active current of 31.5 uA at tt
+     - A second MO unit alone would have raised 30.5 uA to about 32.9 uA.
+     - MPROBE and MT as half units, and a comparator tail that runs in triode at the operating point.
+     - Own row i_active_margin (30.9 uA).
+   * - PSRR of 43 dB at 10 kHz and 55 dB at DC, sf and fs included
+     - fs, 110 C, 1.98 V: 43.9 dB and 45.9 dB, the input pair at the edge of saturation. The first cut of the changed design gave 53.3 dB at DC at sf, 0 C, 1.62 V.
+     - lvt mirror load and second stage, a 4 um tail and a 40 um tail switch.
+     - psrr_10k and psrr_dc at every corner, the PSRR columns of the crossings.
+   * - TC of 25 ppm/C, sf and fs included
+     - 30.0 ppm/C at fs, 110 C, 1.98 V. After the ladder change, 30.6 to 40.8 ppm/C.
+     - lvt load, the second stage at the load's length, R2/R1 of 10.70.
+     - tc and tc_typical at every corner, the TC columns of the crossings.
+
+The review of the plan beyond the specification gave three findings on this step. They are numbered here after the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The 4 us budget left out the kick's release and the loop's settling, and the tap term alone is 3.1 to 3.6 us, so a faster start-up alone cannot reach 4 us. A larger floor for VBP would cost about 9 uA through the bias mirror.
+     - major
+     - The tap's time constant is halved by two MO units into half the resistance, VBP is kicked by a capacitor as PD falls, and the active current is held by half units.
+     - Own wake-up rows of 4 us at every corner and over 30 samples at ss and ff.
+   * - 18
+     - A smaller probe unit with a longer replica multiplies the probe's time constant, releases the kick late and makes VREF overshoot.
+     - major
+     - The half probe unit drives a replica of four 0.35 um units, whose body capacitance per ohm is an eighth of the 1 um units', so by hand estimate the probe's time constant stays near 0.08 us. The wake and ramp benches print the peak of VREF above its final value.
+     - Own overshoot rows at every corner and over 30 samples at ss and ff (at most 0.0004 mV over 30 samples at ss in ``signoff sim``).
+   * - 19
+     - Cc alone buys 0.5 dB of gain margin for 0.6 dB of PSRR, so 10 dB by Cc alone breaks the 43 dB PSRR target.
+     - minor
+     - Cc rose by 1.7 dB of PSRR only, and the rest came from the second stage, node A and Rz. The plan's remedy of narrow degeneration units was tried and lowered the margin (design notes).
+     - loop_gm at every corner, the GM and PSRR columns of the crossings.
+
+The changed design was then reviewed once more, as the plan was, by simulation of the schematic: start-up from PD and on both ramps with the largest-offset samples at the worst crossings, headroom at ss, 1.62 V, 0 C, stability at ff and at the skews, and the power-down paths at fs. The review ran on an intermediate revision, before the amplifier was drawn again and before Rz, the tail switch and the PDBUF pull-up took their final values. Its findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The drawn amplifier no longer matched its netlist (lvt load, MN6 and tail lengths, the tail switch and the PDBUF port), so no row could run on the extracted core.
+     - critical
+     - The layout script draws the amplifier to its netlist again, with the tail switch in the bias row.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, extraction and the cells' rows), and every row of the macro on the extracted core.
+   * - 21
+     - With mismatch, PSRR at 10 kHz at sf transistors, low passives, 0 C, 1.62 V falls to 34.7 dB (seed 15, below the specification's 40 dB, four of 30 samples under 40 dB), and to 40.9 dB at the ss corner itself, where three samples are under 43 dB. The mirror units sit 40 mV above VDSAT there, so their mismatched output conductance moves the core current with the supply. The landed design before this change was no better (33.7 dB). The psrr rows run without mismatch and do not see it.
+     - major
+     - Not mended. Three attempts are recorded in the design notes, and each pushed the gain margin under 10 dB while leaving samples under 40 dB. The row stays open in ``signoff/pending``.
+     - Hand-run seeds of ``bench/psrr.sp`` at that crossing (design notes).
+   * - 22
+     - PSRR at DC at sf, 0 C, 1.62 V was 49.6 dB with low passives and 53.3 dB with high passives, against 56.7 and 58.2 dB before the change, because the tail and its switch had too little headroom.
+     - minor
+     - A 4 um tail and a 40 um switch: 55.2 dB at sf_cold_low. With low passives, a point outside the crossings, it remains under 55 dB (crossings record, ``--ends``).
+     - PSRR DC column of the crossings.
+   * - 23
+     - Gain margin under 10 dB at 0 C, 1.98 V and low passives (9.4 dB at ss, 8.9 dB with mismatch), a point outside the crossings.
+     - minor
+     - Rz at 2.1/gm6: 10.0 dB nominal. With mismatch it is 9.6 dB worst over 30 samples at ss, and PSRR at 10 kHz is 42.95 dB worst over 30 samples at ff transistors, high passives, 110 C, 1.62 V, so Cc cannot close both. Recorded in ``signoff/pending`` with the PSRR row.
+     - ``--ends`` run of the crossings, hand-run seeds of ``bench/loop.sp``.
+   * - 24
+     - A PD pulse of 30 to 40 ns gave a wake-up of 4.1 us at sf, high passives, 0 C, 1.62 V, because the weak PDBUF pull-up left PDBUF at 0.97 V and the kick of VBP small.
+     - minor
+     - The PDBUF inverter is 4 um wide at 0.5 um on both sides: 2.1 to 2.3 us for pulses of 20 to 100 ns.
+     - Hand-run PD pulses at sf and ss, 0 C, 1.62 V.
+
+Found sound by the review: wake-up from PD at five processes, both passive corners, both ends of temperature and supply, nominal and the two largest-offset samples (3.18 us worst, 3.39 us over 30 samples at sf with high passives), no overshoot anywhere, the 1 ms ramp settled before VDD reaches 1.62 V, forced input offsets of ±7 mV (about ±42 mV at VREF) with no stall, the kick fading at 61 to 84 % of the final current, the headroom at ss, 1.62 V, 0 C (MA 0.12 V above VDSAT, its cascode 0.21 V, the tail 0.12 V), phase margin of at least 86 degrees at 40 points, the power-down paths at fs, 110 C, 1.98 V adding up to the total, and the trimmed TC of 18.2 to 23.5 ppm/C at 11 crossings.
 
 Planted faults
 --------------

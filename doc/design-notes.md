@@ -121,3 +121,19 @@ The kit's fs section has fast pfets, whose lvt devices leak about three times as
 | Tails MP11 and MC0, cut by their switches | under 0.01 nA |
 
 The same deck gives 8.9 nA at ff, 110 C and 1.98 V.
+
+## PSRR with mismatch at 0 C and 1.62 V (open)
+
+The psrr rows run at the nominal corners, where PSRR at 10 kHz is at least 45.4 dB. With mismatch at 0 C and 1.62 V it falls much further: over 30 samples the worst is 34.7 dB at sf transistors with low passives (four samples under 40 dB) and 40.9 dB at the ss corner (three under 43 dB), both from seed 15. The landed design before the changes of the margins was no better there (33.7 dB). The mirror units have only about 40 mV above VDSAT at that point, because the slow regular-Vt cascode needs 1.07 V of VSG with its gate on ground. A supply step then lands on the units' VSD, and their mismatched output conductance moves MO against MA and MB (1,705 and 1,816 ppm for a 0.1 V step with seed 15, `bench/mirror_step.sp`).
+
+Four attempts were made, each with the same 30 seeds (`bench/psrr.sp` at `CORNER=sf RES=low CAP=low TEMP=0 VDD=1.62` and `SEED=1` to `30`):
+
+| Attempt | Worst PSRR at 10 kHz | Gain margin at ss, low passives, 0 C, 1.98 V |
+|---|---|---|
+| Design | 34.7 dB | 10.0 dB |
+| Cascodes 32 um wide, for a lower VSG | 38.2 dB | 9.5 dB |
+| Degeneration of 0.22 V instead of 0.25 V | 36.8 dB | 9.3 dB |
+| Mirror units 4.4 um wide, for a lower VDSAT | 39.6 dB | 8.9 dB |
+| Cascodes of 32 um and degeneration of 0.22 V | 40.0 dB | 8.8 dB |
+
+Each raised the mirror's transconductance or its load on G and took the gain margin under 10 dB, and none brought every sample above 40 dB, so none was kept. A cascode gate that tracks node A instead of ground would give the units their headroom without that cost, and it is left for later work. `signoff/pending` keeps the item open.
