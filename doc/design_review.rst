@@ -112,7 +112,7 @@ The margins were then raised at every corner and crossing, including the kit's p
      - Own rows wake_pd_fast, ramp_1us_fast and their overshoot rows at every corner, and the 30-sample rows at ss and ff. Wake-up and ramp columns of the crossings.
    * - Gain margin of 10 dB with phase margin of 60 degrees
      - 6.7 dB at a crossing and 7.0 dB at ff on the extracted core.
-     - MN6 at 3 um, Cc of 0.5 pF, 0.4 pF on node A, Rz at 2.1/gm6. Narrow degeneration units did not help.
+     - MN6 at 3 um, Cc of 0.5 pF, 0.4 pF on node A, Rz at 2.15/gm6. Narrow degeneration units did not help.
      - Own rows loop_gm and loop_pm_margin at every corner, ``make poles``, the GM column of the crossings.
    * - Power-down current of 100 nA, sf and fs at 110 C and 1.98 V included
      - 176.9 nA at fs, 110 C, 1.98 V (fast pfets), 89.7 nA of it through the amplifier tail.
@@ -187,7 +187,7 @@ The changed design was then reviewed once more, as the plan was, by simulation o
    * - 23
      - Gain margin under 10 dB at 0 C, 1.98 V and low passives (9.4 dB at ss, 8.9 dB with mismatch), a point outside the crossings.
      - minor
-     - Rz at 2.1/gm6: 10.0 dB nominal. With mismatch it is 9.6 dB worst over 30 samples at ss, and PSRR at 10 kHz is 42.95 dB worst over 30 samples at ff transistors, high passives, 110 C, 1.62 V, so Cc cannot close both. Recorded in ``signoff/pending`` with the PSRR row.
+     - Rz at 2.15/gm6: 10.0 dB nominal (9.96 dB unrounded). With mismatch it is 9.6 dB worst over 30 samples at ss, and PSRR at 10 kHz is 42.95 dB worst over 30 samples at ff transistors, high passives, 110 C, 1.62 V, so Cc cannot close both. Recorded in ``signoff/pending`` with the PSRR row.
      - ``--ends`` run of the crossings, hand-run seeds of ``bench/loop.sp``.
    * - 24
      - A PD pulse of 30 to 40 ns gave a wake-up of 4.1 us at sf, high passives, 0 C, 1.62 V, because the weak PDBUF pull-up left PDBUF at 0.97 V and the kick of VBP small.
@@ -200,7 +200,7 @@ Found sound by the review: wake-up from PD at five processes, both passive corne
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the CI sign-off runs of the README (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the sign-off runs of revision 6c20ab0 (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -214,25 +214,25 @@ Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to 
      - ``layout_missing_q2.patch``
      - qarray_dvbe
      - 50.94 to 50.98 mV at tt, ss and ff (52.5 to 56.5 mV)
-   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.085 pF
+   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.125 pF
      - ``miller_cap_quarter.patch``
      - loop_pm
-     - −11.3, 13.1 and −23.9 degrees at tt, ss and ff (at least 50)
-   * - R1 instanced at the unit length of R2, so R2/R1 is 10.0 and the model's R1 moves by 9.1 %
+     - 34.9, 45.5 and 24.8 degrees at tt, ss and ff (at least 50)
+   * - R1 instanced at the unit length of R2, so R2/R1 is 10.0 and the model's R1 moves by 7.1 %
      - ``r1_length_of_r2.patch``
      - tc
-     - 132.5, 132.0 and 130.9 ppm/C at tt, ss and ff (at most 70)
+     - 102.7, 101.3 and 104.2 ppm/C at tt, ss and ff (at most 70)
    * - Trim code formula with its ratio upside down, V16/0.6 instead of 0.6/V16
      - ``trim_ratio_inverted.patch``
      - vref_trimmed
-     - 9.36, 5.54 and 15.49 mV at tt, ss and ff (±2 mV)
+     - 9.62, 15.80 and 5.16 mV at tt, ss and ff (±2 mV)
 
-A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at a tenth of its length, the extracted core still has 60.8, 66.3 and 57.6 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy), because the crossover lies far below gm6/Cc, so the lost left half-plane zero costs 15 to 17 degrees and the right half-plane zero only a few. The R1 fault leaves vref_trimmed met (600.2, 599.1 and 601.1 mV at codes 24, 24 and 23), because the trim absorbs the fall of V16, which is why it is aimed at tc.
+A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at 3/gm6 and at a tenth of its length, the extracted core still had 70.0, 72.6 and 68.9 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy, on an intermediate revision of the margins), because the crossover lies far below gm6/Cc, so the right half-plane zero costs only a few degrees. The R1 fault leaves the trimmed VREF at 27 C near 0.6 V (600.8, 599.2 and 598.9 mV at codes 22, 20 and 22 in the fault run's tc sweep), because the trim absorbs the fall of V16, which is why it is aimed at tc.
 
 Loop poles and zeros
 --------------------
 
-``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the least of −20 log10|T| over every frequency where its unwrapped phase passes an odd multiple of −180 degrees, falling or rising. At each corner of the table the phase passes −180 degrees once. The loop bench of the sign-off prints the same figures (gm_db and f180_hz) after each run, and a phase that never reaches −180 degrees gives no figure. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.18 dB and 1.2 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16.
+``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the worst over every pass of its phase through an odd multiple of −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.11 dB and 0.7 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16, revision 6c20ab0.
 
 .. list-table::
    :header-rows: 1
@@ -246,28 +246,28 @@ Loop poles and zeros
      - Closed-loop poles
      - Zeros at G
    * - tt, 1.8 V, 27 C
-     - 67.6 dB
-     - 3.99 MHz
-     - 77.8 deg
-     - 9.50 MHz
-     - 7.9 dB
-     - pair 10.6 MHz Q 0.70; pair 26.8 MHz Q 0.99
-     - 125 kHz; pair 24.3 MHz Q 0.85
+     - 63.3 dB
+     - 3.30 MHz
+     - 84.3 deg
+     - 10.1 MHz
+     - 11.7 dB
+     - 1.15 MHz; 5.61 MHz; pair 37.9 MHz Q 0.63
+     - 156 kHz; 1.25 MHz; 56.1 MHz
    * - ss, 1.62 V, 0 C
-     - 66.7 dB
-     - 3.21 MHz
-     - 83.1 deg
-     - 8.57 MHz
-     - 9.5 dB
-     - 7.06 MHz; pair 23.0 MHz Q 0.61
-     - 105 kHz; 38.9 MHz
+     - 62.6 dB
+     - 2.95 MHz
+     - 88.1 deg
+     - 9.94 MHz
+     - 12.7 dB
+     - 1.77 MHz; 4.96 MHz; pair 32.0 MHz Q 0.76
+     - 144 kHz; 2.14 MHz; 36.2 MHz
    * - ff, 1.98 V, 110 C
-     - 60.6 dB
-     - 4.23 MHz
-     - 72.8 deg
-     - 9.02 MHz
-     - 7.0 dB
-     - pair 9.47 MHz Q 1.02; pair 18.0 MHz Q 0.73
-     - 305 kHz; pair 14.4 MHz Q 0.90
+     - 62.0 dB
+     - 3.18 MHz
+     - 80.4 deg
+     - 8.84 MHz
+     - 10.8 dB
+     - 1.50 MHz; pair 8.11 MHz Q 0.56; pair 35.4 MHz Q 0.63
+     - 185 kHz; 1.69 MHz; 21.6 MHz; 26.3 MHz
 
-The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38 kohm, by the sizing at 4.5 uA) against Cc of 0.34 pF, which puts the Miller zero at gm6/(2 Cc), about 19 MHz in the left half-plane with gm6 of 83 uS at tt from the operating point, by design; the fit of the impedance at G does not show it separately. With Cc at 0.30 pF the extracted core gave 75.6, 81.0 and 70.4 degrees and 7.5, 9.1 and 6.4 dB, and a mismatch sample at ss transistors with low resistors, 0 C and 1.98 V fell to 5.97 dB, so Cc was raised to 0.34 pF (finding 15). That sample now has 7.09 dB on the schematic (``CORNER=ss RES=low CAP=low TEMP=0 VDD=1.98 SEED=14 python3 -m wakeref.bench deck bench/loop.sp``, then ``python3 -m wakeref.loopfit`` on its folder). Before the mirror units were cascoded (finding 16) the table read 79.5, 84.2 and 74.7 degrees and 8.3, 9.9 and 7.3 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Every closed-loop pair has a Q under 0.8, against a pair of Q 1.02 at ff before the margins were raised. Rz is four 0.69 um units of 6.8 kohm (2.15/gm6, 27.3 kohm, by the sizing at 4.5 uA) against Cc of 0.5 pF. Before the changes of the margins, with Cc of 0.34 pF, Rz at 3/gm6, a 4 um regular-Vt load and MN6, the table read 77.8, 83.1 and 72.8 degrees and 7.9, 9.5 and 7.0 dB, and the crossover lay at 3.2 to 4.2 MHz. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.

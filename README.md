@@ -35,35 +35,46 @@ The subcircuit is `wakeref VREF PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD GND` in `ne
 
 ## Results
 
-The figures are from the CI run of revision 6a86a4d on a clean clone (`.ci/run`, `signoff run signoff/wakeref.toml`, which ended in SIGNOFF PASS), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). Later revisions changed only documents, the comments of the fault patches and the wording of one datasheet column. In every run the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks (core resistors, mirror, amplifier bias, ladder, start-up) are schematic with estimated wire loads. The sign-off tool labels such rows "met on the schematic" because part of the netlist is schematic, and its note names the schematic blocks.
+The figures are from the sign-off run of revision 6c20ab0 (`signoff run signoff/wakeref.toml`, which ended in SIGNOFF PASS), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). Later revisions changed only documents and the comments of the fault patches. In every run the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks (core resistors, mirror, amplifier bias, ladder, start-up) are schematic with estimated wire loads. The sign-off tool labels such rows "met on the schematic" because part of the netlist is schematic, and its note names the schematic blocks.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| VREF error after trim, 30 mismatch samples | ±2 mV | +1.25 mV, untrimmed sigma 9.24 mV | tt, sample 11 | extracted core |
-| VREF error after trim, every corner | ±2 mV | −1.10 mV | tt | extracted core |
-| Whole macro through every mode | ±2 mV | −1.10 mV | tt | extracted core |
-| Temperature coefficient, box method | 70 ppm/C | 20.2 ppm/C | ss | extracted core |
-| Temperature coefficient at typical (stretch) | 35 ppm/C | 19.7 ppm/C | tt | extracted core |
+| VREF error after trim, 30 mismatch samples | ±2 mV | −1.28 mV, untrimmed sigma 11.24 mV | tt, sample 15 | extracted core |
+| VREF error after trim, every corner | ±2 mV | −0.85 mV | tt | extracted core |
+| Whole macro through every mode | ±2 mV | −0.85 mV | tt | extracted core |
+| Temperature coefficient, box method | 70 ppm/C | 19.5 ppm/C | ss | extracted core |
+| Temperature coefficient at typical (stretch) | 35 ppm/C | 18.8 ppm/C | tt | extracted core |
 | PSRR at 10 kHz | 40 dB | 45.1 dB | ss | extracted core |
-| PSRR at DC (stretch) | 55 dB | 58.4 dB | ff | extracted core |
-| Loop phase margin, 2 pF | 50 deg | 72.8 deg | ff | extracted core |
-| Wake-up from PD falling | 20 us | 6.97 us | ss | extracted core |
-| Wake-up from PD falling, 30 mismatch samples at ss and ff (own row) | 20 us | 7.35 us | ss, sample 27 | extracted core |
-| Start-up on a 1 us ramp | 20 us | 3.93 us | ss | extracted core |
-| Start-up on a 1 us ramp, 30 mismatch samples at ss and ff (own row) | 20 us | 4.01 us | ss, sample 15 | extracted core |
+| PSRR at DC (stretch) | 55 dB | 59.0 dB | ss | extracted core |
+| Loop phase margin, 2 pF | 50 deg | 80.4 deg | ff | extracted core |
+| Wake-up from PD falling | 20 us | 2.81 us | ss | extracted core |
+| Start-up on a 1 us ramp | 20 us | 2.20 us | ss | extracted core |
 | Start-up on a 1 ms ramp | 20 us | 0 us | settled before VDD reaches 1.62 V | extracted core |
-| Active current | 35 uA | 30.5 uA | tt | extracted core |
-| Power-down current | 200 nA | 60.6 nA | ff | extracted core |
-| Model against transistors, 0 to 110 C | 1 mV | 0.359 mV | tt, at 110 C | model against the extracted core and schematic blocks |
-| Final mean VREF of the wake and ramp runs (own rows) | 0.55 to 0.65 V | 0.6068 V | ff (least 0.6019 V, ss) | extracted core |
+| Active current | 35 uA | 30.9 uA | tt | extracted core |
+| Power-down current | 200 nA | 9.0 nA | ff | extracted core |
+| Model against transistors, 0 to 110 C | 1 mV | 0.448 mV | tt, at 110 C | model against the extracted core and schematic blocks |
 
-The four planted faults of `tests/faults/` are each caught in the same run: the Miller capacitor at a quarter of its area by loop_pm, R1 at the length of an R2 unit by tc, the trim code formula's ratio upside down by vref_trimmed, and one Q2 unit left out of the array by qarray_dvbe in the core's sign-off. The design review lists their figures.
+The project holds its own design targets in the same run, beyond the specification:
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`: the trimmed TC of 1,000 mismatch draws is at most 26.5 ppm/C.
+| Own row | Target | Worst | Where |
+|---|---|---|---|
+| Wake-up from PD falling, every corner | 4 us | 2.81 us | ss |
+| Wake-up from PD falling, 30 mismatch samples at ss and ff | 4 us | 2.94 us | ss, sample 14 |
+| Start-up on a 1 us ramp, every corner | 4 us | 2.20 us | ss |
+| Start-up on a 1 us ramp, 30 mismatch samples at ss and ff | 4 us | 2.30 us | ss, sample 8 |
+| Peak of VREF above its final value, wake-up and 1 us ramp, every corner and sample | 3 mV | 0.0002 mV | ss, sample 11 |
+| Loop gain margin | 10 dB | 10.75 dB | ff |
+| Loop phase margin | 60 deg | 80.4 deg | ff |
+| Active current | 31.5 uA | 30.9 uA | tt |
+| Final mean VREF of the wake and ramp runs | 0.55 to 0.65 V | 0.6069 V | ss (least 0.6017 V, ff) |
 
-The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core (7.0 dB gain margin at ff). The loop bench also prints the gain margin as `gm_db`, with the frequency of its phase crossing as `f180_hz`, so you can read it from `signoff sim signoff/wakeref.toml loop` at any corner. The crossings of process, passives, temperature and supply are in the crossings record (`make crossings`, schematic): PSRR at 10 kHz is at least 44.9 dB at every crossing, and PSRR at DC meets its stretch bar at every crossing (56.0 dB at 110 C and 1.62 V, ff transistors and low passives).
+The four planted faults of `tests/faults/` are each caught: the Miller capacitor at a quarter of its area by loop_pm, R1 at the length of an R2 unit by tc, the trim code formula's ratio upside down by vref_trimmed, and one Q2 unit left out of the array by qarray_dvbe in the core's sign-off. The design review lists their figures.
 
-`signoff/pending` holds one row, `extracted_label`, a fault of the sign-off tool's labels (the rows above say "on the schematic" although the core in them is extracted). Both sign-offs end in SIGNOFF PASS (`signoff run signoff/wakeref.toml` and `signoff run signoff/core.toml`).
+The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, and the typical curves over temperature, frequency, time and trim code. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`: the trimmed TC of 1,000 mismatch draws is at most 23.6 ppm/C.
+
+The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` on the extracted core. The loop bench prints the gain margin as `gm_db`, with the frequency of its phase crossing as `f180_hz`, so you can read it from `signoff sim signoff/wakeref.toml loop` at any corner. The crossings of process, passives, temperature and supply, the kit's process skews sf and fs among them, are in the crossings record (`make crossings`, schematic): every design target holds at every crossing, with the least margins in PSRR at 10 kHz (43.7 dB) and in gain margin (10.4 dB).
+
+`signoff/pending` holds three rows. `extracted_label` is a fault of the sign-off tool's labels (the rows above say "on the schematic" although the core in them is extracted). `psrr_mismatch_cold` and `margin_mismatch_ends` record figures that no row holds and that fall under their targets with mismatch at points outside the corners: PSRR at 10 kHz at 0 C and 1.62 V, down to 34.7 dB over 30 samples at sf transistors with low passives, and the gain margin and PSRR at two ends of the ranges. The design notes give the causes and the attempts. Both sign-offs end in SIGNOFF PASS (`signoff run signoff/wakeref.toml` and `signoff run signoff/core.toml`).
 
 ## Core layout
 
@@ -73,15 +84,15 @@ The amplifier (`ota`) and the pnp array (`qarray`) are drawn by `layout/core.py`
 
 | Cell | Ports | Area | Extracted wiring |
 |---|---|---|---|
-| `ota` | INP INN G VBP PD PDB PDBUF VDD GND | 3589 um² | 277 fF |
+| `ota` | INP INN G VBP PD PDB PDBUF VDD GND | 3589 um² | 288 fF |
 | `qarray` | EA EB GND | 1086 um² (33 um square) | 11 fF |
 
-`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists (sign-off run of this revision):
+`signoff run signoff/core.toml` checks both cells for DRC (the kit's KLayout deck and Magic's rules), LVS and extraction, and holds each cell alone to its own rows, on the extracted netlists (sign-off run of revision 6c20ab0):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Amplifier open-loop DC gain into the mirror gates | at least 70 dB | 76.2 dB | 75.7 dB | 76.7 dB |
-| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 30.5 MHz | 34.6 MHz | 21.4 MHz |
+| Amplifier unity-gain frequency into the mirror gates | at least 12 MHz | 20.8 MHz | 26.2 MHz | 15.9 MHz |
 | Delta-VBE of Q1 against the eight Q2 units, 27 C | 52.5 to 56.5 mV | 54.45 mV | 54.47 mV | 54.43 mV |
 
 The planted layout fault leaves one Q2 unit out of the array, which then reads 50.9 mV and fails the delta-VBE row. The picture is drawn from the GDS by `doc/core_layout.py`, with KLayout's Python module (`$PYTHON_EXE doc/core_layout.py` after `make gds`).

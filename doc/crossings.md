@@ -6,7 +6,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors, a
 make crossings
 ```
 
-The target calls `python3 -m wakeref.crossings`, prints its progress, and writes one Markdown table to standard output. It runs two ngspice processes at a time and takes about 4 minutes (244 s for the table below). A bench that stops or gives no figure shows **failed** in its cells, the error is listed under the table, and the command exits with status 1.
+The target calls `python3 -m wakeref.crossings`, prints its progress, and writes one Markdown table to standard output. It runs two ngspice processes at a time and takes about 4 minutes (233 s for the table below, on revision 6c20ab0). A bench that stops or gives no figure shows **failed** in its cells, the error is listed under the table, and the command exits with status 1.
 
 ## Results
 
@@ -26,22 +26,22 @@ Every bench but TC runs at code 16. The crossings sf and fs use the kit's proces
 
 | Crossing | Transistors | R and C | Temp (C) | VDD (V) | TC (ppm/C) | VREF at 0 / 55 / 110 C from 27 C (mV) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Wake overshoot (mV) | Start-up 1 us ramp (us) | Active (uA) | PD (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | nom | 27 | 1.80 | 18.9 | -0.93 / +0.32 / -0.81 | 47.1 | 63.7 | 63.7 | 84.8 | 11.6 | 2.01 | 0.00 | 1.77 | 30.97 | 0.42 |
-| ss_cold_low | ss | high | 0 | 1.62 | 19.6 | -0.96 / +0.33 / -0.75 | 45.5 | 59.5 | 63.1 | 88.7 | 12.7 | 2.76 | 0.00 | 2.22 | 27.11 | 0.30 |
-| ss_cold_high | ss | high | 0 | 1.98 | 19.1 | -0.94 / +0.33 / -0.76 | 46.5 | 63.3 | 63.9 | 88.6 | 12.1 | 2.60 | 0.00 | 1.99 | 29.04 | 0.56 |
-| ff_hot_low | ff | low | 110 | 1.62 | 18.9 | -0.88 / +0.27 / -0.98 | 47.2 | 59.9 | 61.7 | 81.3 | 10.9 | 1.78 | 0.00 | 1.43 | 33.64 | 8.22 |
-| ss_low_rc | ss | low | 110 | 1.62 | 18.9 | -0.94 / +0.31 / -0.83 | 47.7 | 60.2 | 63.0 | 80.5 | 10.4 | 1.87 | 0.00 | 1.50 | 34.79 | 1.56 |
-| ff_high_rc | ff | high | 110 | 1.62 | 18.6 | -0.92 / +0.31 / -0.86 | 43.7 | 60.9 | 61.8 | 86.6 | 13.5 | 2.41 | 0.00 | 2.02 | 25.46 | 8.20 |
-| sf_cold_low | sf | high | 0 | 1.62 | 21.6 | -1.04 / +0.38 / -0.63 | 44.9 | 55.2 | 62.5 | 89.1 | 13.1 | 2.90 | 0.00 | 2.29 | 26.26 | 0.31 |
-| sf_hot_high | sf | high | 110 | 1.98 | 20.6 | -0.99 / +0.37 / -0.65 | 44.6 | 64.0 | 63.4 | 86.4 | 12.8 | 3.08 | 0.00 | 1.90 | 26.57 | 2.23 |
-| fs_hot_high | fs | low | 110 | 1.98 | 20.5 | -0.89 / +0.27 / -1.09 | 47.8 | 59.9 | 58.3 | 80.7 | 10.7 | 1.70 | 0.00 | 1.26 | 35.87 | 21.81 |
-| fs_cold_low | fs | low | 0 | 1.62 | 23.2 | -0.86 / +0.24 / -1.29 | 48.9 | 84.4 | 63.4 | 81.9 | 10.6 | 1.90 | 0.00 | 1.61 | 35.58 | 0.39 |
+| tt | tt | nom | 27 | 1.80 | 18.8 | -0.93 / +0.31 / -0.82 | 47.1 | 63.7 | 63.7 | 85.2 | 11.6 | 2.02 | 0.00 | 1.77 | 30.97 | 0.43 |
+| ss_cold_low | ss | high | 0 | 1.62 | 19.6 | -0.96 / +0.33 / -0.76 | 45.5 | 59.5 | 63.1 | 89.2 | 12.7 | 2.76 | 0.00 | 2.22 | 27.11 | 0.32 |
+| ss_cold_high | ss | high | 0 | 1.98 | 19.1 | -0.94 / +0.33 / -0.77 | 46.5 | 63.3 | 63.9 | 89.1 | 12.1 | 2.60 | 0.00 | 1.99 | 29.04 | 0.56 |
+| ff_hot_low | ff | low | 110 | 1.62 | 19.0 | -0.88 / +0.27 / -0.98 | 47.2 | 59.9 | 61.7 | 81.6 | 11.0 | 1.79 | 0.00 | 1.43 | 33.64 | 8.21 |
+| ss_low_rc | ss | low | 110 | 1.62 | 18.9 | -0.94 / +0.31 / -0.83 | 47.7 | 60.2 | 63.0 | 80.8 | 10.4 | 1.87 | 0.00 | 1.50 | 34.79 | 1.56 |
+| ff_high_rc | ff | high | 110 | 1.62 | 18.6 | -0.92 / +0.31 / -0.87 | 43.7 | 60.9 | 61.8 | 86.9 | 13.5 | 2.41 | 0.00 | 2.02 | 25.46 | 8.20 |
+| sf_cold_low | sf | high | 0 | 1.62 | 21.5 | -1.04 / +0.38 / -0.64 | 44.9 | 55.2 | 62.5 | 89.5 | 13.1 | 2.91 | 0.00 | 2.30 | 26.26 | 0.33 |
+| sf_hot_high | sf | high | 110 | 1.98 | 20.6 | -0.99 / +0.37 / -0.66 | 44.6 | 64.0 | 63.4 | 86.7 | 12.8 | 3.08 | 0.00 | 1.90 | 26.57 | 2.22 |
+| fs_hot_high | fs | low | 110 | 1.98 | 20.6 | -0.89 / +0.27 / -1.09 | 47.8 | 59.9 | 58.3 | 81.0 | 10.8 | 1.70 | 0.00 | 1.26 | 35.87 | 21.81 |
+| fs_cold_low | fs | low | 0 | 1.62 | 23.3 | -0.86 / +0.24 / -1.29 | 48.9 | 84.4 | 63.4 | 82.3 | 10.6 | 1.90 | 0.00 | 1.62 | 35.58 | 0.39 |
 
 Every cell has a figure. The macro starts, settles and holds its loop at every crossing.
 
 ## Targets
 
-Every crossing meets the design targets: TC at most 25 ppm/C (23.2 ppm/C worst, fs_cold_low), PSRR at 10 kHz at least 43 dB (43.7 dB, ff_high_rc) and at DC at least 55 dB (55.2 dB, sf_cold_low), gain margin at least 10 dB with phase margin at least 60 degrees (10.4 dB and 80.5 degrees, ss_low_rc), wake-up from PD and start-up on a 1 us ramp within 4 us with no overshoot (3.08 us and 2.29 us), power-down current at most 100 nA (21.8 nA, fs_hot_high) and active current at most 31.5 uA at typical (30.97 uA). No limit of the specification is missed at any crossing.
+Every crossing meets the design targets: TC at most 25 ppm/C (23.3 ppm/C worst, fs_cold_low), PSRR at 10 kHz at least 43 dB (43.7 dB, ff_high_rc) and at DC at least 55 dB (55.2 dB, sf_cold_low), gain margin at least 10 dB with phase margin at least 60 degrees (10.4 dB and 80.8 degrees, ss_low_rc), wake-up from PD and start-up on a 1 us ramp within 4 us with no overshoot (3.08 us and 2.30 us), power-down current at most 100 nA (21.8 nA, fs_hot_high) and active current at most 31.5 uA at typical (30.97 uA). No limit of the specification is missed at any crossing.
 
 Note that the active current limit applies at typical only. With fs transistors the macro draws 35.9 uA, and with ss transistors and low resistors 34.8 uA, which would miss 35 uA if the limit applied there.
 
@@ -61,6 +61,43 @@ The first run with the skews, on the design before the changes of this record, f
 The start-up stall and the second-stage offset arose from intermediate versions of the changed design and never reached a landed revision.
 
 The PSRR at DC of fs_cold_low (84.4 dB) is a cancellation of two supply paths of opposite sign, not a margin, and it moves by tens of dB with small changes of the circuit.
+
+## Every end of the ranges
+
+`python3 -m wakeref.crossings --ends` runs each crossing's transistors and passives at all four ends of the temperature and supply ranges, with every bench but TC (300 s on revision 6c20ab0, 28 points after repeats are dropped):
+
+| Crossing | Transistors | R and C | Temp (C) | VDD (V) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Wake overshoot (mV) | Start-up 1 us ramp (us) | Active (uA) | PD (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_nom_rc_0c_1.62v | tt | nom | 0 | 1.62 | 47.1 | 68.5 | 63.2 | 86.1 | 11.8 | 2.31 | 0.00 | 1.96 | 30.19 | 0.31 |
+| tt_nom_rc_0c_1.98v | tt | nom | 0 | 1.98 | 47.9 | 63.8 | 64.0 | 85.7 | 11.3 | 2.24 | 0.00 | 1.75 | 32.20 | 0.63 |
+| tt_nom_rc_110c_1.62v | tt | nom | 110 | 1.62 | 45.6 | 61.0 | 62.6 | 84.1 | 11.9 | 2.12 | 0.00 | 1.75 | 29.32 | 2.71 |
+| tt_nom_rc_110c_1.98v | tt | nom | 110 | 1.98 | 46.2 | 64.1 | 63.1 | 83.8 | 11.7 | 1.97 | 0.00 | 1.64 | 30.40 | 3.15 |
+| ss_high_rc_0c_1.62v | ss | high | 0 | 1.62 | 45.5 | 59.5 | 63.1 | 89.2 | 12.7 | 2.76 | 0.00 | 2.22 | 27.11 | 0.32 |
+| ss_high_rc_0c_1.98v | ss | high | 0 | 1.98 | 46.5 | 63.3 | 63.9 | 89.1 | 12.1 | 2.60 | 0.00 | 1.99 | 29.04 | 0.56 |
+| ss_high_rc_110c_1.62v | ss | high | 110 | 1.62 | 44.2 | 61.3 | 63.0 | 86.6 | 13.0 | 2.47 | 0.00 | 2.06 | 26.35 | 1.56 |
+| ss_high_rc_110c_1.98v | ss | high | 110 | 1.98 | 44.8 | 64.2 | 63.5 | 86.5 | 12.7 | 2.27 | 0.00 | 1.92 | 27.35 | 1.84 |
+| ff_low_rc_0c_1.62v | ff | low | 0 | 1.62 | 48.7 | 84.6 | 63.2 | 82.8 | 10.7 | 1.84 | 0.00 | 1.65 | 34.62 | 0.33 |
+| ff_low_rc_0c_1.98v | ff | low | 0 | 1.98 | 49.5 | 64.3 | 64.1 | 82.0 | 10.4 | 1.66 | 0.00 | 1.49 | 36.77 | 0.73 |
+| ff_low_rc_110c_1.62v | ff | low | 110 | 1.62 | 47.2 | 59.9 | 61.7 | 81.6 | 11.0 | 1.79 | 0.00 | 1.43 | 33.64 | 8.21 |
+| ff_low_rc_110c_1.98v | ff | low | 110 | 1.98 | 47.9 | 63.4 | 62.1 | 81.0 | 10.7 | 1.67 | 0.00 | 1.33 | 34.85 | 9.07 |
+| ss_low_rc_0c_1.62v | ss | low | 0 | 1.62 | 48.7 | 58.6 | 63.0 | 82.5 | 10.5 | 2.03 | 0.00 | 1.61 | 35.89 | 0.32 |
+| ss_low_rc_0c_1.98v | ss | low | 0 | 1.98 | 50.1 | 63.8 | 64.2 | 81.6 | 10.0 | 1.87 | 0.00 | 1.44 | 38.26 | 0.56 |
+| ss_low_rc_110c_1.62v | ss | low | 110 | 1.62 | 47.7 | 60.2 | 63.0 | 80.8 | 10.4 | 1.87 | 0.00 | 1.50 | 34.79 | 1.56 |
+| ss_low_rc_110c_1.98v | ss | low | 110 | 1.98 | 48.4 | 64.4 | 63.6 | 80.2 | 10.3 | 1.70 | 0.00 | 1.37 | 36.13 | 1.84 |
+| ff_high_rc_0c_1.62v | ff | high | 0 | 1.62 | 45.1 | 70.5 | 63.1 | 89.1 | 13.2 | 2.64 | 0.00 | 2.35 | 26.10 | 0.33 |
+| ff_high_rc_0c_1.98v | ff | high | 0 | 1.98 | 45.9 | 63.8 | 63.8 | 89.0 | 12.6 | 2.39 | 0.00 | 2.08 | 27.86 | 0.73 |
+| ff_high_rc_110c_1.62v | ff | high | 110 | 1.62 | 43.7 | 60.9 | 61.8 | 86.9 | 13.5 | 2.41 | 0.00 | 2.02 | 25.46 | 8.20 |
+| ff_high_rc_110c_1.98v | ff | high | 110 | 1.98 | 44.2 | 63.3 | 62.2 | 86.8 | 13.2 | 2.24 | 0.00 | 1.93 | 26.36 | 9.06 |
+| sf_high_rc_0c_1.62v | sf | high | 0 | 1.62 | 44.9 | 55.2 | 62.5 | 89.5 | 13.1 | 2.91 | 0.00 | 2.30 | 26.26 | 0.33 |
+| sf_high_rc_0c_1.98v | sf | high | 0 | 1.98 | 46.3 | 62.9 | 63.6 | 89.4 | 12.3 | 2.83 | 0.00 | 2.02 | 28.13 | 0.64 |
+| sf_high_rc_110c_1.62v | sf | high | 110 | 1.62 | 44.0 | 60.4 | 62.9 | 86.8 | 13.1 | 3.18 | 0.00 | 2.01 | 25.56 | 1.86 |
+| sf_high_rc_110c_1.98v | sf | high | 110 | 1.98 | 44.6 | 64.0 | 63.4 | 86.7 | 12.8 | 3.08 | 0.00 | 1.90 | 26.57 | 2.22 |
+| fs_low_rc_0c_1.62v | fs | low | 0 | 1.62 | 48.9 | 84.4 | 63.4 | 82.3 | 10.6 | 1.90 | 0.00 | 1.62 | 35.58 | 0.39 |
+| fs_low_rc_0c_1.98v | fs | low | 0 | 1.98 | 49.6 | 64.5 | 64.2 | 81.5 | 10.3 | 1.63 | 0.00 | 1.45 | 37.83 | 0.72 |
+| fs_low_rc_110c_1.62v | fs | low | 110 | 1.62 | 47.0 | 56.6 | 57.9 | 81.6 | 11.0 | 1.86 | 0.00 | 1.43 | 34.64 | 20.32 |
+| fs_low_rc_110c_1.98v | fs | low | 110 | 1.98 | 47.8 | 59.9 | 58.3 | 81.0 | 10.8 | 1.70 | 0.00 | 1.26 | 35.87 | 21.81 |
+
+The gain margin is lowest at 0 C and 1.98 V with low resistors, where the bias and with it the crossover are highest: 10.0 dB with ss transistors (9.96 dB unrounded). The other lowest figures are 43.7 dB of PSRR at 10 kHz at ff transistors with high passives, 110 C and 1.62 V, 55.2 dB at DC at sf_cold_low, 80.2 degrees of phase margin, a wake-up of 3.18 us at sf transistors, 110 C and 1.62 V, and 2.35 us on the 1 us ramp. With mismatch two of these points fall under their targets, which `signoff/pending` records: the gain margin at 0 C, 1.98 V with low resistors (9.6 dB worst of 30 samples) and the PSRR at 10 kHz at ff with high passives, 110 C, 1.62 V (42.95 dB).
 
 ## One bench at a crossing
 

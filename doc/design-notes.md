@@ -83,7 +83,7 @@ Halving the comparator tail MC0 to save current left the macro at zero current a
 
 The plan expected narrow degeneration units to raise the gain margin, because their own capacitance would bypass them less. Units of 0.69 um instead of 1 um lowered it instead (7.72 to 7.57 dB at tt, 6.69 to 6.62 dB at ff, schematic). The kit lumps the body capacitance at the ends of a unit, about 18 fF at the source of each 110 kohm unit, which puts the bypass near 80 MHz, far above the phase crossing near 9 MHz. Splitting the return ratio into the amplifier and the core showed the two causes at 9 MHz: the amplifier had 35 degrees of lag beyond its dominant pole, which a hand estimate puts on a pole of Rz against the gate of MN6 near 12 MHz, and node B lagged node A by about 20 degrees, so that their difference lagged by 34 degrees.
 
-The fix has four parts: MN6 at 3 um instead of 4 um, which lowers the gate load on X, Cc of 0.5 pF instead of 0.34 pF, 0.4 pF on node A, which rolls off A above the crossover so that the difference of B and A lags less, and Rz at 2.1/gm6 instead of 3/gm6. A scan of the loop over every process, passive corner and end of the temperature and supply ranges found the lowest gain margin at 0 C and 1.98 V with low resistors, where the bias, and with it the crossover, is highest. Rz at 3/gm6 gave 9.4 dB there, and 2.1/gm6 gives 10.0 dB, still above 1/gm6. The extracted core gives 11.7, 12.7 and 10.7 dB at tt, ss and ff (`make poles`).
+The fix has four parts: MN6 at 3 um instead of 4 um, which lowers the gate load on X, Cc of 0.5 pF instead of 0.34 pF, 0.4 pF on node A, which rolls off A above the crossover so that the difference of B and A lags less, and Rz at 2.15/gm6 instead of 3/gm6. A scan of the loop over every process, passive corner and end of the temperature and supply ranges found the lowest gain margin at 0 C and 1.98 V with low resistors, where the bias, and with it the crossover, is highest. Rz at 3/gm6 gave 9.4 dB there, and 2.15/gm6, near the optimum and still above 1/gm6, gives 9.96 dB (the crossings record, `--ends`). The extracted core gives 11.7, 12.7 and 10.8 dB at tt, ss and ff (`make poles` and the sign-off run of revision 6c20ab0).
 
 The capacitor on node A slows the start-up, because in the dead zone node A then lags the probe replica and the kick releases earlier. At 0.6 pF and with the first, weaker kick the wake-up at ff transistors, high passives and 0 C grew from 3.0 to 5.6 us. It is held at 0.4 pF.
 

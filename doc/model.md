@@ -48,7 +48,7 @@ make model CORNER=tt
 
 which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
 
-The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 89e4926, with the output copy of two MO units and the start-up of 4 us (the extracted core and schematic blocks, as in the sign-off run):
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 6c20ab0, with the output copy of two MO units and the start-up of 4 us (the extracted core and schematic blocks, as in the sign-off run):
 
 | Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
 |---|---|---|---|---|---|
@@ -74,22 +74,22 @@ which runs `make model CORNER=tt` first if `build/model/wakeref_tt.mod` is missi
 
 The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The whole spread is put into the offset, which is the pessimistic choice, because an offset moves the PTAT share of VREF and a trim of the ladder's ratio cannot remove it over temperature. A spread of gain (R3, the copy ratio, the tap) is removed exactly by the trim. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
 
-Results with the card of the typical `make model` run above and the untrimmed sigma of 9.24 mV from the CI sign-off run of revision 6a86a4d (the same circuit):
+Results with the card of the typical `make model` run above and the untrimmed sigma of 11.24 mV of the sign-off run of revision 6c20ab0 (the same figure as `signoff sim signoff/wakeref.toml trim --corner tt`, whose values.csv the run read, because a later `signoff sim` had emptied the sign-off run's spec folder):
 
 | Figure | Value |
 |---|---|
-| Offset sigma drawn | 1.747 mV (1.737 mV asked) |
-| Untrimmed sigma of the draws | 9.30 mV |
-| Codes used | 4 to 27 |
-| Error after trim at 27 C | +1.33 mV worst, 0.76 mV sigma |
-| TC after trim, box method | median 23.7 ppm/C, 99th percentile 25.8 ppm/C, worst 26.5 ppm/C |
+| Offset sigma drawn | 2.146 mV (2.133 mV asked) |
+| Untrimmed sigma of the draws | 11.32 mV |
+| Codes used | 1 to 29 |
+| Error after trim at 27 C | +1.33 mV worst, 0.74 mV sigma |
+| TC after trim, box method | median 19.4 ppm/C, 99th percentile 22.1 ppm/C, worst 23.6 ppm/C |
 | Draws above 35 ppm/C (stretch) or 70 ppm/C (limit) | none |
 
 ![Trimmed TC and error after trim of 1,000 draws](model/trim_population.png)
 
 ### Supply and code at three temperatures
 
-At code 16, VREF moves by 0.58 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at 110 C (58.4 dB at ff in the sign-off run, 56.0 dB at 110 C and 1.62 V in the crossings record, about 1.2 and 1.6 mV/V), so the model reads optimistic there. The code steps are 2.610 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
+At code 16, VREF moves by 0.67 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at some corners (59.0 dB at ss in the sign-off run, 55.2 dB at sf transistors, 0 C and 1.62 V in the crossings record, about 1.1 and 1.7 mV/V), so the model reads optimistic there. The code steps are 2.611 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
 
 ![VREF over supply and over code at 0, 27 and 110 C](model/supply_code.png)
 
