@@ -48,11 +48,11 @@ The cascodes of the next note hold MO at the drain voltage of MA and MB, and the
 
 The stretch bar of 55 dB at DC was met at the three corners but missed at the three crossings at 110 C and 1.62 V (48.3 dB at ff_hot_low, 50.7 dB at ss_low_rc, 50.9 dB at ff_high_rc). There MO, which feeds the ladder at TOP, had 0.1 V less across it than MA and MB, which feed A and B, and sat close enough to its knee that its current rose 505 ppm for a 0.1 V supply step against 200 ppm for MA. The loop corrects the current of MA and MB only, so the difference went straight to VREF.
 
-Every unit of MA, MB and MO now drives its node through a pfet_01v8 cascode (16 um by 0.5 um) with its gate on GND and its well on its source. In weak inversion its VSG (0.76 to 1.02 V over the crossings) sets the drain of each unit, so all five units see the same drain voltage. MO then follows MA to within 52 ppm for the same step, and PSRR at DC is 56.0 dB at ff_hot_low, 59.8 dB at ss_low_rc and 57.4 dB at ff_high_rc (`python3 -m wakeref.crossings`). The remaining error at ff_hot_low is the amplifier's input offset, which moves by −20 uV for the step (`bench/mirror_step.sp`), so any further gain must come from the amplifier. The cascodes take 1.3 to 1.8 degrees of phase margin and lower PSRR at DC at tt from 72.3 to 64.6 dB. The crossings record gives the figures of every crossing and the headroom of each device.
+Every unit of MA, MB and MO now drives its node through a pfet_01v8 cascode (16 um by 0.5 um) with its gate on GND (later on PDBUF, which is ground while the macro runs) and its well on its source. In weak inversion its VSG (0.76 to 1.02 V over the crossings) sets the drain of each unit, so all five units see the same drain voltage. MO then follows MA to within 52 ppm for the same step, and PSRR at DC is 56.0 dB at ff_hot_low, 59.8 dB at ss_low_rc and 57.4 dB at ff_high_rc (`python3 -m wakeref.crossings`). The remaining error at ff_hot_low is the amplifier's input offset, which moves by −20 uV for the step (`bench/mirror_step.sp`), so any further gain must come from the amplifier. The cascodes take 1.3 to 1.8 degrees of phase margin and lower PSRR at DC at tt from 72.3 to 64.6 dB. The crossings record gives the figures of every crossing and the headroom of each device.
 
 ## Power-down leakage
 
-The power-down current is highest with ff transistors at 110 C and 1.98 V, where it is 60.8 nA against the 200 nA limit (`CORNER=ff python3 -m wakeref.bench deck bench/pd_paths.sp`). In power-down G and VBP are pulled to VDD, so every lvt PMOS on them sits at zero gate drive and leaks about 1 nA per micrometre of width. The paths are:
+Before the changes for the margins at every crossing (later notes), the power-down current was highest with ff transistors at 110 C and 1.98 V among the corners and crossings then run, where it was 60.8 nA against the 200 nA limit (`CORNER=ff python3 -m wakeref.bench deck bench/pd_paths.sp`). In power-down G and VBP are pulled to VDD, so every lvt PMOS on them sits at zero gate drive and leaks about 1 nA per micrometre of width. The paths were:
 
 | Path | Current |
 |---|---|
