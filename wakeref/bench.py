@@ -71,13 +71,6 @@ def run_model():
     model.report(*model.compare())
 
 
-def run_deck(path):
-    """A plain bench deck with the kit's models of one corner, outside the sign-off tool."""
-    text, _ = macro.plain_deck(path)
-    for name, number in ngspice.values(text).items():
-        print(f"{name} = {number:.6g}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wakeref.bench")
     parser.add_argument("bench", choices=("trim", "tc", "whole", "model", "deck"))
@@ -87,7 +80,7 @@ def main(argv=None):
         parser.error("the bench deck needs the path of a deck")
     try:
         if args.bench == "deck":
-            run_deck(args.deck)
+            macro.run_deck(args.deck)
         else:
             {"trim": run_trim, "tc": run_tc, "whole": run_whole, "model": run_model}[args.bench]()
     except (trim.TrimError, ngspice.SimulationError, tcbox.TcError, RuntimeError, ValueError) as error:

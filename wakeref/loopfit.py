@@ -301,9 +301,7 @@ def run_corner(corner):
         if path.exists():
             path.unlink()
     os.environ.update(CORNER=corner, SIGNOFF_DIR=str(folder))
-    text, _ = macro.plain_deck(macro.ROOT / "bench" / "loop.sp")
-    for name, number in ngspice.values(text).items():
-        print(f"{name} = {number:.6g}", file=sys.stderr)
+    macro.run_deck(macro.ROOT / "bench" / "loop.sp", stream=sys.stderr)
     return data
 
 

@@ -89,3 +89,12 @@ def plain_deck(path, environ=None):
     deck = folder / source.name
     deck.write_text(f"{title}\n{head}\n.param vdd={vdd}\n{rest}")
     return ngspice.run(deck, folder / f"{source.stem}.log"), folder
+
+
+
+def run_deck(path, environ=None, stream=None):
+    """A plain bench deck with the kit's models of one corner, its figures printed to stream (stdout)."""
+    text, folder = plain_deck(path, environ)
+    for name, number in ngspice.values(text).items():
+        print(f"{name} = {number:.6g}", file=stream or sys.stdout)
+    return text, folder
