@@ -22,15 +22,23 @@ op
 * Headroom of the units and their cascodes
 let top_v = v(xdut.top)
 let a_v = v(xdut.a)
+let g_v = v(xdut.g)
+let vcas_v = v(xdut.xmirror.vcas)
 let ma_vsd = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[vds])
 let ma_vdsat = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let mo_vsd = abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[vds])
 let mo_vdsat = abs(@m.xdut.xmirror.xmo1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let ca_vsd = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8[vds])
-let ca_vsg = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8[vgs])
-let co_vsd = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8[vds])
-let cas_vdsat = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8[vdsat])
-print top_v a_v ma_vsd ma_vdsat mo_vsd mo_vdsat ca_vsd ca_vsg co_vsd cas_vdsat
+let ca_vsd = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8_lvt[vds])
+let ca_vsg = abs(@m.xdut.xmirror.xca1.msky130_fd_pr__pfet_01v8_lvt[vgs])
+let co_vsd = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8_lvt[vds])
+let cas_vdsat = abs(@m.xdut.xmirror.xco1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let replica_vsd = v(xdut.xmirror.sr) - v(xdut.xmirror.cr)
+let replica_vdsat = abs(@m.xdut.xmirror.xmr1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sink_vds = v(xdut.xmirror.vcas)
+let probe_cas_vsd = v(xdut.xmirror.cp) - v(xdut.probe)
+let mt_vsd = v(xdut.xmirror.st) - v(xdut.ib)
+print top_v a_v g_v vcas_v ma_vsd ma_vdsat mo_vsd mo_vdsat ca_vsd ca_vsg co_vsd cas_vdsat
+print replica_vsd replica_vdsat sink_vds probe_cas_vsd mt_vsd
 
 * Keep the first point
 let ma_id = abs(@m.xdut.xmirror.xma1.msky130_fd_pr__pfet_01v8_lvt[id])

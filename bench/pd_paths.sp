@@ -64,7 +64,7 @@ print mirror_ma1_na mirror_ma2_na mirror_mb1_na mirror_mb2_na mirror_mo1_na mirr
 print ota_mp11_na ota_mp7_na ota_mpd2_na startup_mc0_na startup_mi1_na
 
 * Where the pull-ups of VBP and G send their current
-let otabias_mb2_na = abs(@m.xotabias.xmb2.msky130_fd_pr__nfet_01v8[id])*1e9
+let otabias_mb2_na = abs(@m.xotabias.xmb2a.msky130_fd_pr__nfet_01v8[id])*1e9
 let otabias_msw_na = abs(@m.xotabias.xmsw.msky130_fd_pr__nfet_01v8[id])*1e9
 let ota_mn6_na = abs(@m.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 let startup_mk3_na = abs(@m.xstartup.xmk3.msky130_fd_pr__nfet_01v8[id])*1e9

@@ -1,5 +1,6 @@
 """Core layout: qarray and ota"""
 
+import math
 import os
 import re
 import subprocess
@@ -84,10 +85,12 @@ def generate(devices):
     with open(OUT / "devices.log", "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "devices.tcl"],
                        cwd=OUT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
-    cells = {}
+    # Share one cell between devices of equal size, which Magic gives the same name
+    cells, drawn = {}, {}
     for name in devices:
         top = [cell for cell in gdstk.read_gds(str(OUT / f"{name}.gds")).cells if cell.name == name][0]
-        cells[name] = top.references[0].cell
+        device = top.references[0].cell
+        cells[name] = drawn.setdefault(device.name, device)
     return cells
 
 
@@ -143,6 +146,22 @@ def strap(cell, y, xs, extra=()):
         via(cell, x, y, "met1", "met2")
 
 
+def place(cell, device, left, top, rotation=0.0):
+    """Reference a device with its bounding box at left and top, and return the reference."""
+    reference = gdstk.Reference(device, (0, 0), rotation=rotation)
+    (x0, _), (_, y1) = reference.bounding_box()
+    reference.origin = (snap(left - x0), snap(top - y1))
+    cell.add(reference)
+    return reference
+
+
+def top_plate(reference):
+    """Box of the fourth-metal top plate of a placed MIM capacitor."""
+    plates = reference.get_polygons(layer=LAYER["met4"], datatype=20)
+    (x0, y0), (x1, y1) = max(plates, key=lambda plate: plate.area()).bounding_box()
+    return x0, y0, x1, y1
+
+
 def gates(cell, bars, y, extra=()):
     """First-metal stubs from gate bars to a line at height y, and the line."""
     centres = [(bar[0] + bar[2]) / 2 for bar in bars]
@@ -167,6 +186,7 @@ def ota(param):
         "mnd1": ("nfet_01v8", dict(w=1, l=0.5, nf=1, topc=0, **ring)),
         "rz": ("res_high_po_0p69", dict(l=param["l_rz"], nx=4)),
         "cc": ("cap_mim_m3_1", dict(w=param["w_cc"], l=param["w_cc"])),
+        "cf": ("cap_mim_m3_1", dict(w=param["w_cf"], l=param["w_cf"])),
     }
     cells = generate(devices)
     print("placing and wiring ota")
@@ -226,7 +246,7 @@ def ota(param):
     # Join D1 from the mirror gates to MP1
     gates(cell, [bar for unit in mn3 + mn4 for bar in unit.top], c_d1, extra=[mp1[0].strips[1]])
     wire(cell, "met3", mp1[0].strips[1], c_d1, mp1[0].strips[1], y_pair)
-    via(cell, mp1[0].strips[1], c_d1, "met1", "met3")
+    via(cell, mp1[0].strips[1], c_d1, "met1", "met4")
     via(cell, mp1[0].strips[1], y_pair, "met2", "met3")
 
     # Join X from MP2 and MN4 to MN6, MND1 and Cc
@@ -242,6 +262,7 @@ def ota(param):
     drain = mnd1.tall[2]
     rect(cell, "met1", drain[0], drain[3] - 0.3, drain[2], c_x)
     via(cell, mnd1.strips[1], c_x, "met1", "met2")
+    wire(cell, "met2", x_column, c_x, mnd1.strips[1], c_x)
 
     # Bring out PD
     bar = mnd1.bottom[0]
@@ -309,16 +330,32 @@ def ota(param):
     wire(cell, "met3", x_g, g_pad[1], g_pad[0], g_pad[1])
     via(cell, *z_pad, "met1", "met4")
 
-    # Wire Cc, top plate to Z and bottom plate to X
-    (cx0, _), (cx1, cy1) = cells["cc"].bounding_box()
-    cc = Placed(cell, cells["cc"], rz.box[2] + 1.5 - cx0, c_x - cy1 + 2.0)
-    plates = sorted([p for p in cells["cc"].polygons if p.layer == LAYER["met4"]], key=lambda p: -p.area())
-    (px0, _), (_, py1) = plates[0].bounding_box()
-    wire(cell, "met4", z_pad[0], z_pad[1], z_pad[0], cc.y + py1 - 1.0)
-    wire(cell, "met4", z_pad[0], cc.y + py1 - 1.0, cc.x + px0 + 1.0, cc.y + py1 - 1.0)
-    x_bottom = cc.x + cx1 - 0.4
-    wire(cell, "met2", x_column, c_x, x_bottom, c_x)
-    via(cell, x_bottom, c_x, "met2", "met3")
+    # Place CF under the mirror load and Cc under MN6
+    # CF's bottom-plate strip faces Cc, so VDD lies between D1 and X. Cc is turned by 180 degrees so
+    # that its strip meets the X riser and its top plate reaches under Z at any size.
+    cap_top = min(load[0].box[1], mn6.box[1], mnd1.box[1]) - 0.5
+    spine = min(pair[0].box[0], mp12.box[0], load[0].box[0]) - 2.0
+    cf = place(cell, cells["cf"], spine, cap_top)
+    cc = place(cell, cells["cc"], riser - 0.3, cap_top, rotation=math.pi)
+
+    # Drop D1 on met4 from the mirror gates onto CF, over MN3's own gate and drain
+    x_d1 = mp1[0].strips[1]
+    wire(cell, "met4", x_d1, c_d1, x_d1, top_plate(cf)[3] - 1.0)
+
+    # Run a wide VDD spine up the left edge from CF's bottom plate to the VDD strap
+    rect(cell, "met3", spine, cap_top - 0.1, spine + 2.0, y_bias + 1.0)
+    wire(cell, "met2", spine + 1.0, y_bias, mp12.rings[0], y_bias)
+    via(cell, spine + 1.0, y_bias, "met2", "met3", 3)
+
+    # Drop X from the foot of its riser onto Cc's bottom plate
+    via(cell, riser, y_nmos + 1.5, "met2", "met3")
+    wire(cell, "met3", riser, y_nmos + 1.5, riser, cap_top - 0.5)
+
+    # Bring Z down on met4 over the last Rz unit onto Cc's top plate
+    plate = top_plate(cc)
+    y_z = plate[3] - 1.0
+    wire(cell, "met4", z_pad[0], z_pad[1], z_pad[0], y_z)
+    wire(cell, "met4", z_pad[0], y_z, min(z_pad[0], plate[2] - 1.0), y_z)
     return cell
 
 

@@ -28,6 +28,11 @@ XRZ3 z2 z3 GND sky130_fd_pr__res_high_po_0p69 l={l_rz}
 XRZ4 z3 Z GND sky130_fd_pr__res_high_po_0p69 l={l_rz}
 XCC Z X sky130_fd_pr__cap_mim_m3_1 w={w_cc} l={w_cc}
 
+* Supply feedforward into the diode of the load
+* MN4 copies the current of a supply edge out of X, so the Miller integrator raises G with VDD and the
+* units keep their VSG through a step faster than the loop.
+XCF D1 VDD sky130_fd_pr__cap_mim_m3_1 w={w_cf} l={w_cf}
+
 * Power-down switches
 XMPD2 VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMND1 X PD GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

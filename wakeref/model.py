@@ -276,7 +276,8 @@ def mirror_deck(head, vdd, params):
              # Servo G so that MA carries the branch current at the model's VBE. The bounds keep the
              # sweep out of a solution with G far below ground, which the cascoded units reach at 112.5 C
              f"Bg g 0 V=min(max(0.8+2000*(V(a)-({node_a})), 0), {vdd})",
-             "Vprobe probe 0 1", "Vib ib 0 0.6", "Vtop top topl 0",
+             # Feed IB into the amplifier's bias diode, whose units the cascode bias replica copies
+             "Vprobe probe 0 1", "Xb vdd ib vdd 0 otabias", "Vtop top topl 0",
              *_ladder("l", trim.MID_CODE, "topl", "tap"),
              ".nodeset v(g)=0.8", ".control", "set num_threads=1", "set numdgt=12",
              f"dc temp {FIT_TEMPS[0]} {FIT_TEMPS[-1]} {step}",

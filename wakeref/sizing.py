@@ -26,24 +26,32 @@ BIAS_SHARE = 1.5e-6
 BIAS_CURRENT = BIAS_FLOOR + BIAS_SHARE
 TAIL_CURRENT = 6.4e-6
 STAGE2_CURRENT = 4.5e-6
-MILLER_CAP = 0.5e-12
-BALANCE_CAP = 0.4e-12
+MILLER_CAP = 0.7e-12
+FEEDFORWARD_CAP = 0.7e-12
+BALANCE_CAP = 0.6e-12
 KICK_CAP = 0.8e-12
-RZ_TIMES = 2.15
+RZ_TIMES = 3.0
 REPLICA_SHARE = 0.8
 PROBE_SHARE = 0.5
 BIAS_UNIT_SHARE = 0.5
 
 # Matching areas and lengths
-PAIR_AREA = 120.0
+PAIR_AREA = 200.0
 PAIR_LENGTH = 2.0
 MIRROR_LENGTH = 3.0
-CASCODE_WIDTH = 16.0
-CASCODE_LENGTH = 0.5
+UNIT_GM_ID = 6.5
+CASCODE_WIDTH = 32.0
+CASCODE_LENGTH = 1.0
+REPLICA_DIVIDER = 7
+BIAS_UNITS = 7
+REPLICA_SINK_UNITS = 2
+SWITCH_WIDTH = 16.0
 LOAD_LENGTH = 3.0
+LOAD_GM_ID = 18.5
 TAIL_LENGTH = 4.0
 BIAS_LENGTH = 2.0
 RES_WIDTH = 1.0
+BIAS_UNIT_WIDTH = 0.84
 MIM_DENSITY = 2e-15
 RZ_WIDTH = 0.69
 RZ_UNITS = 4
@@ -76,19 +84,21 @@ def sizes():
     put("l_r2", res_length(R2_OVER_R1 * r1 / 10), f"R2 = {R2_OVER_R1:g} R1 in ten units, zero tempco by simulation")
 
     # Mirror units
-    width = gmid.width_for(PFET_LVT, MIRROR_LENGTH, UNIT_CURRENT, 6.5)
-    put("w_mir", round(width, 2), f"gm/ID 6.5 at {UNIT_CURRENT * 1e6:g} uA, strong inversion for matching")
+    width = gmid.width_for(PFET_LVT, MIRROR_LENGTH, UNIT_CURRENT, UNIT_GM_ID)
+    put("w_mir", round(width, 2), f"gm/ID {UNIT_GM_ID:g} at {UNIT_CURRENT * 1e6:g} uA, strong inversion for matching")
     put("l_mir", MIRROR_LENGTH, "matching and output resistance against gate load: longer puts the degeneration bypass near the crossover")
     put("l_deg", res_length(DEGENERATION / UNIT_CURRENT), f"{DEGENERATION:g} V of source degeneration")
-    put("w_cas", CASCODE_WIDTH, "regular-Vt cascode in weak inversion at one unit, gate on PDBUF (ground when active), VSG above A and TOP at every crossing")
-    put("l_cas", CASCODE_LENGTH, "short, so VSG stays low enough for the unit's own headroom at ss")
+    put("w_cas", CASCODE_WIDTH, "lvt cascode in weak inversion at one unit, VSG well under the unit's VSG less VDSAT at every crossing")
+    put("l_cas", CASCODE_LENGTH, "long enough that A and TOP moving apart over temperature leave MO's copy within 500 ppm of MA, short enough for the gain margin")
+    put("w_sw", SWITCH_WIDTH, "regular-Vt PD switch above each unit's degeneration, wide so that its drop, which moves with VDD, leaves MO and MA alike with mismatch")
+    put("w_rep", round(2 * width / REPLICA_DIVIDER, 2), f"cascode bias replica, two in series make a {REPLICA_DIVIDER}th of a unit")
 
     # Amplifier input pair and load
     put("w_in", PAIR_AREA / PAIR_LENGTH, f"{PAIR_AREA:g} um2 a side for the offset")
     put("l_in", PAIR_LENGTH, "short enough for headroom at ss and 0 C")
     side = TAIL_CURRENT / 2
-    load = gmid.width_for(NFET_LVT, LOAD_LENGTH, side, 17.5)
-    put("w_nl", round(load, 2), "lvt at gm/ID 17.5, low VGS keeps the pair saturated with fast pfets at 110 C")
+    load = gmid.width_for(NFET_LVT, LOAD_LENGTH, side, LOAD_GM_ID)
+    put("w_nl", round(load, 2), f"lvt at gm/ID {LOAD_GM_ID:g}, whose low VGS keeps the pair saturated with fast pfets at 110 C, wide for the offset")
     put("l_nl", LOAD_LENGTH, "matching, and the same length for the second stage")
     put("w_n6", round(load * STAGE2_CURRENT / side, 2), "current density and length of the mirror load, so no systematic offset at any corner")
 
@@ -104,15 +114,16 @@ def sizes():
     put("l_rb", res_length((VDD - vsg) / BIAS_FLOOR, RB_WIDTH), f"floor of (VDD - {vsg:.3f} V)/{BIAS_FLOOR * 1e6:g} uA")
     unit_share = BIAS_UNIT_SHARE * UNIT_CURRENT
     sink = gmid.width_for(NFET, BIAS_LENGTH, unit_share, 15.0)
-    put("w_nb", round(sink, 2), f"gm/ID 15 at {unit_share * 1e6:g} uA from the half mirror unit MT")
-    put("w_ns", round(sink * BIAS_SHARE / unit_share, 2), f"core share of {BIAS_SHARE * 1e6:g} uA, flat over corners where the floor falls at ss")
-    put("l_nb", BIAS_LENGTH, "bias mirror length")
+    bias_length = round(BIAS_LENGTH * BIAS_UNITS * BIAS_UNIT_WIDTH / sink, 2)
+    put("w_nb", BIAS_UNIT_WIDTH, f"IB diode in {BIAS_UNITS} units, gm/ID about 15 at {unit_share * 1e6:g} uA from the half mirror unit MT")
+    put("l_nb", bias_length, f"{BIAS_UNITS} units at this length, the core share {round(BIAS_UNITS * BIAS_SHARE / unit_share)} more, so that the replica sink is {REPLICA_SINK_UNITS} of the same units and copies {REPLICA_SINK_UNITS}/{BIAS_UNITS} of MT, with a 15 mV spread of VCAS over mismatch")
 
     # Compensation
     pair = gmid.table(PFET_LVT, PAIR_LENGTH)
     gm_in = side * float(_at_density(pair, side / (PAIR_AREA / PAIR_LENGTH)))
     gbw = gm_in / (2 * math.pi * MILLER_CAP)
     put("w_cc", round(math.sqrt(MILLER_CAP / MIM_DENSITY), 2), f"Cc = {MILLER_CAP * 1e12:.2f} pF, {gbw / 1e6:.0f} MHz, 10 dB of gain margin")
+    put("w_cf", round(math.sqrt(FEEDFORWARD_CAP / MIM_DENSITY), 2), f"{FEEDFORWARD_CAP * 1e12:.2f} pF from VDD to D1, Cc's value, so G rises as fast as VDD")
     put("w_ca", round(math.sqrt(BALANCE_CAP / MIM_DENSITY), 2), f"{BALANCE_CAP * 1e12:.2f} pF on node A, so its phase lag nears that of node B above the crossover")
     gm6 = STAGE2_CURRENT * 17.5
     rz = RZ_TIMES / gm6
