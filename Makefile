@@ -50,9 +50,11 @@ poles: gds
 	done
 	$(PYTHON) -m wakeref.loopfit build/poles/tt/spec/loop/tt build/poles/ss/spec/loop/ss build/poles/ff/spec/loop/ff
 
-# Short benches at the crossings of process, passives, temperature and supply, two runs at a time
+# Short benches at the crossings of process, passives, temperature and supply, two runs at a time,
+# then supply rejection and gain margin over the 30 mismatch samples at each crossing
 crossings:
 	$(PYTHON) -m wakeref.crossings
+	$(PYTHON) -m wakeref.crossings --mismatch
 
 # Verilog-A model fitted from block runs of one corner, against the transistors
 model: gds

@@ -20,6 +20,7 @@ SHAPE_TEMPS = (0, 55, 110)
 SHAPE_KEYS = tuple(f"shape_{temp}c_mv" for temp in SHAPE_TEMPS)
 RAMP_SECONDS = 1e-6
 FAILED = "**failed**"
+SAMPLES = tuple(range(1, 31))
 
 
 @dataclass(frozen=True)
@@ -30,10 +31,13 @@ class Crossing:
     temp: float
     vdd: float
 
-    def environ(self, bench_name):
-        return {"CORNER": self.process, "RES": self.passives, "CAP": self.passives,
-                "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}",
-                "SIGNOFF_DIR": str(FOLDER / self.name / bench_name)}
+    def environ(self, bench_name, seed=None):
+        folder = bench_name if seed is None else f"{bench_name}_sample_{seed}"
+        environ = {"CORNER": self.process, "RES": self.passives, "CAP": self.passives,
+                   "TEMP": f"{self.temp:g}", "VDD": f"{self.vdd:g}", "SIGNOFF_DIR": str(FOLDER / self.name / folder)}
+        if seed is not None:
+            environ["SEED"] = str(seed)
+        return environ
 
 
 CROSSINGS = (
@@ -63,6 +67,8 @@ COLUMNS = (
     (("wake_us",), "Wake-up (us)", "{:.2f}"),
     (("wake_overshoot_mv",), "Wake overshoot (mV)", "{:.2f}"),
     (("ramp_us",), "Start-up 1 us ramp (us)", "{:.2f}"),
+    (("ramp_overshoot_mv",), "Ramp overshoot (mV)", "{:.2f}"),
+    (("step_mv",), "Supply step (mV)", "{:.2f}"),
     (("active_ua",), "Active (uA)", "{:.2f}"),
     (("pd_na",), "PD (nA)", "{:.2f}"),
 )
@@ -122,7 +128,13 @@ def measure_ramp(crossing, environ, log):
 
     # Count from VDD reaching 1.62 V, as the ramp bench of the sign-off does
     start = tramp * 1.62 / crossing.vdd
-    return {"ramp_us": settle.settle(time_points, vref, start).seconds * 1e6}
+    result = settle.settle(time_points, vref, start)
+    return {"ramp_us": result.seconds * 1e6, "ramp_overshoot_mv": result.overshoot_mv}
+
+
+def measure_step(crossing, environ, log):
+    text, _ = deck("supply_step", environ)
+    return {"step_mv": ngspice.value(text, "step_mv")}
 
 
 def measure_iq(crossing, environ, log):
@@ -131,8 +143,32 @@ def measure_iq(crossing, environ, log):
 
 
 # Longest first, so that the two workers finish together
-BENCHES = {"tc": measure_tc, "wake": measure_wake, "ramp": measure_ramp, "iq": measure_iq, "loop": measure_loop,
-           "psrr": measure_psrr}
+BENCHES = {"tc": measure_tc, "wake": measure_wake, "ramp": measure_ramp, "step": measure_step, "iq": measure_iq,
+           "loop": measure_loop, "psrr": measure_psrr}
+
+# Mismatch pass: the least figure over the samples, against the design target and the specification's limit
+MISMATCH_BENCHES = ("loop", "psrr")
+MISMATCH_COLUMNS = (
+    ("psrr_10k_db", "PSRR 10 kHz (dB)", 43, 40),
+    ("psrr_dc_db", "PSRR DC (dB)", 50, None),
+    ("gm_db", "GM (dB)", 10, None),
+    ("pm_deg", "PM (deg)", 60, 50),
+)
+
+# Design targets of the nominal pass, each held where its column is in the table
+TARGETS = (
+    ("tc_ppm", "TC", max, 25),
+    ("psrr_10k_db", "PSRR 10 kHz", min, 43),
+    ("psrr_dc_db", "PSRR DC", min, 55),
+    ("gm_db", "GM", min, 10),
+    ("pm_deg", "PM", min, 60),
+    ("wake_us", "wake-up", max, 4),
+    ("wake_overshoot_mv", "wake overshoot", max, 3),
+    ("ramp_us", "start-up", max, 4),
+    ("ramp_overshoot_mv", "ramp overshoot", max, 3),
+    ("step_mv", "supply step", max, 8),
+    ("pd_na", "PD", max, 100),
+)
 
 
 class Progress:
@@ -151,41 +187,81 @@ class Progress:
             print(f"[{self.done:2}/{self.total}] {text}", file=sys.stderr, flush=True)
 
 
-def run_one(crossing, bench_name, progress):
-    """Figures of one bench at one crossing, or the error that stopped it."""
-    environ = crossing.environ(bench_name)
+def run_one(crossing, bench_name, progress, seed=None):
+    """Figures of one bench at one crossing and mismatch sample, or the error that stopped it."""
+    environ = crossing.environ(bench_name, seed)
+    label = crossing.name if seed is None else f"{crossing.name} sample {seed}"
 
     # Start from an empty folder, so that no file of an earlier run is read
     shutil.rmtree(environ["SIGNOFF_DIR"], ignore_errors=True)
 
     started = time.monotonic()
-    progress.log(f"{crossing.name} {bench_name}: started")
+    progress.log(f"{label} {bench_name}: started")
     try:
         figures = BENCHES[bench_name](crossing, environ, progress.log)
     except ERRORS as error:
-        progress.finish(f"{crossing.name} {bench_name}: FAILED after {time.monotonic() - started:.0f} s: {error}")
+        progress.finish(f"{label} {bench_name}: FAILED after {time.monotonic() - started:.0f} s: {error}")
         return bench_name, f"{type(error).__name__}: {error}"
     shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
-    progress.finish(f"{crossing.name} {bench_name}: {shown} ({time.monotonic() - started:.0f} s)")
+    progress.finish(f"{label} {bench_name}: {shown} ({time.monotonic() - started:.0f} s)")
     return bench_name, figures
 
 
-def run(crossings, benches=tuple(BENCHES)):
-    """Figures of every crossing by name, and the failures as (crossing, bench, message)."""
-    jobs = [(crossing, name) for name in benches for crossing in crossings]
+def run(crossings, benches=tuple(BENCHES), seeds=(None,), workers=WORKERS):
+    """Figures by crossing name and then by sample (None for no mismatch), and the failures as (crossing, bench, message)."""
+    jobs = [(crossing, name, seed) for name in benches for crossing in crossings for seed in seeds]
     progress = Progress(len(jobs))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(crossing, pool.submit(run_one, crossing, name, progress)) for crossing, name in jobs]
-        outcomes = [(crossing, future.result()) for crossing, future in futures]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(crossing, seed, pool.submit(run_one, crossing, name, progress, seed)) for crossing, name, seed in jobs]
+        outcomes = [(crossing, seed, future.result()) for crossing, seed, future in futures]
 
-    figures = {crossing.name: {} for crossing in crossings}
+    figures = {crossing.name: {seed: {} for seed in seeds} for crossing in crossings}
     failures = []
-    for crossing, (bench_name, outcome) in outcomes:
+    for crossing, seed, (bench_name, outcome) in outcomes:
         if isinstance(outcome, dict):
-            figures[crossing.name].update(outcome)
+            figures[crossing.name][seed].update(outcome)
         else:
-            failures.append((crossing.name, bench_name, outcome))
+            failures.append((crossing.name if seed is None else f"{crossing.name} sample {seed}", bench_name, outcome))
     return figures, failures
+
+
+def worst(samples, key):
+    """Least figure over the samples and the sample that gave it, or None if any sample lacks the figure."""
+    found = [(figures.get(key), seed) for seed, figures in samples.items()]
+    if not found or any(value is None or not math.isfinite(value) for value, _ in found):
+        return None
+    return min(found)
+
+
+def under(samples, key, bound):
+    """Samples whose figure lies under a bound."""
+    return sum(1 for figures in samples.values() if figures[key] < bound)
+
+
+def mismatch_table(crossings, figures):
+    """Worst figure over the samples at each crossing, the samples under each bound, and the targets missed."""
+    head = ["Crossing"]
+    for _, heading, target, limit in MISMATCH_COLUMNS:
+        head += [f"{heading}, worst (sample)", f"Under {target}"] + ([f"Under {limit}"] if limit is not None else [])
+    head.append("Design targets")
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for crossing in crossings:
+        samples = figures[crossing.name]
+        row, missed = [crossing.name], []
+        for key, heading, target, limit in MISMATCH_COLUMNS:
+            least = worst(samples, key)
+            if least is None:
+                row += [FAILED] * (3 if limit is not None else 2)
+                missed.append(f"{heading} unknown")
+                continue
+            row += [f"{least[0]:.2f} ({least[1]})", str(under(samples, key, target))]
+            if limit is not None:
+                row.append(str(under(samples, key, limit)))
+            if least[0] < target:
+                missed.append(f"{heading} {least[0]:.2f} under {target}")
+        row.append("missed: " + ", ".join(missed) if missed else "met")
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines)
 
 
 def cell(values, form):
@@ -194,12 +270,29 @@ def cell(values, form):
     return " / ".join(form.format(value) for value in values)
 
 
+def missed_targets(figures, columns=COLUMNS):
+    """The design targets that a crossing's figures miss, or whose figure is missing, as text."""
+    shown = {key for keys, _, _ in columns for key in keys}
+    missed = []
+    for key, name, bound, target in TARGETS:
+        if key not in shown:
+            continue
+        value = figures.get(key)
+        if value is None or not math.isfinite(value):
+            missed.append(f"{name} unknown")
+        elif value > target if bound is max else value < target:
+            missed.append(f"{name} {value:.2f} {'over' if bound is max else 'under'} {target}")
+    return "missed: " + ", ".join(missed) if missed else "met"
+
+
 def table(crossings, figures, columns=COLUMNS):
     head = ["Crossing", "Transistors", "R and C", "Temp (C)", "VDD (V)"] + [heading for _, heading, _ in columns]
+    head.append("Design targets")
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for crossing in crossings:
         row = [crossing.name, crossing.process, crossing.passives, f"{crossing.temp:g}", f"{crossing.vdd:.2f}"]
         row += [cell([figures[crossing.name].get(key) for key in keys], form) for keys, _, form in columns]
+        row.append(missed_targets(figures[crossing.name], columns))
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines)
 
@@ -212,7 +305,13 @@ def main(argv=None):
     parser.add_argument("--ends", action="store_true",
                         help="run each crossing's process and passives at every end of the temperature and supply "
                              "ranges instead of its own point, without the TC sweep")
+    parser.add_argument("--mismatch", action="store_true",
+                        help=f"run the loop and psrr benches over mismatch samples {SAMPLES[0]} to {SAMPLES[-1]} "
+                             "at each point and give the worst of each figure")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at a time ({WORKERS} by default)")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
     unknown = sorted(set(args.crossing) - set(known))
     if unknown:
         parser.error(f"unknown crossing {', '.join(unknown)}; the crossings are {', '.join(known)}")
@@ -228,12 +327,18 @@ def main(argv=None):
         columns = tuple(column for column in COLUMNS if not set(column[0]) & set(TC_KEYS))
 
     started = time.monotonic()
-    figures, failures = run(chosen, benches)
-    print(table(chosen, figures, columns))
+    if args.mismatch:
+        figures, failures = run(chosen, MISMATCH_BENCHES, SAMPLES, args.workers)
+        print(mismatch_table(chosen, figures))
+        missing = [(name, key) for name in figures for key, *_ in MISMATCH_COLUMNS if worst(figures[name], key) is None]
+    else:
+        figures, failures = run(chosen, benches, workers=args.workers)
+        figures = {name: by_sample[None] for name, by_sample in figures.items()}
+        print(table(chosen, figures, columns))
 
-    # Any cell without a figure fails the run, whatever the bench said
-    missing = [(name, key) for name in figures for keys, _, _ in columns for key in keys
-               if figures[name].get(key) is None or not math.isfinite(figures[name][key])]
+        # Any cell without a figure fails the run, whatever the bench said
+        missing = [(name, key) for name in figures for keys, _, _ in columns for key in keys
+                   if figures[name].get(key) is None or not math.isfinite(figures[name][key])]
     if failures:
         print()
         for name, bench_name, message in failures:
