@@ -45,6 +45,14 @@ def second_order(start, zeta=0.5, frequency=1e6, end=30e-6):
     return time, 0.6 * (1 - ring)
 
 
+def two_pole(start, direction, end, slow=5e-6, amplitude=0.02):
+    """Fast step to within a slow tail of 20 mV, which then decays towards 0.6 V from below (-1) or above (+1)."""
+    time = np.arange(round(end / STEP) + 1) * STEP
+    elapsed = np.clip(time - start, 0, None)
+    fast = (0.6 if direction < 0 else 0.05) - amplitude
+    return time, 0.6 + direction * (amplitude * np.exp(-elapsed / slow) + fast * np.exp(-elapsed / 0.3e-6))
+
+
 def write_wrdata(path, time, *vectors):
     """Columns as ngspice wrdata writes them: a scale and a value per vector."""
     with open(path, "w") as file:
@@ -205,6 +213,39 @@ def test_still_moving():
     print("settle: a reference still ramping at the end is refused")
     with pytest.raises(SettleError, match="still moves"):
         settle.settle(time, vref, 0.0)
+
+
+# Slow drift at the end of a short run
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_drift_in_short_run(direction):
+    time, vref = two_pole(2e-6, direction, end=14e-6)
+    tail = vref[time >= 14e-6 * 0.95]
+    print(f"settle: a {'rising' if direction < 0 else 'falling'} slow tail spreads {np.ptp(tail) * 1e3:.3f} mV "
+          "in the last 5 % of a 14 us run, inside the band, and is refused")
+    assert np.ptp(tail) < 3e-3
+    with pytest.raises(SettleError, match="drifts"):
+        settle.settle(time, vref, 2e-6)
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_drift_settled_in_long_run(direction):
+    time, vref = two_pole(2e-6, direction, end=80e-6)
+    result = settle.settle(time, vref, 2e-6)
+    expected = 5e-6 * math.log(0.02 / 3e-3)
+    print(f"settle: the same slow tail in an 80 us run settles in {result.seconds * 1e6:.4f} us, "
+          f"expected {expected * 1e6:.4f} us")
+    assert result.seconds == pytest.approx(expected, rel=1e-4)
+    assert result.final == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.2e3, -0.2e3])
+def test_linear_drift(slope):
+    time = np.linspace(0, 27.5e-6, 2751)
+    vref = 0.6 + slope * (time - 20e-6)
+    print(f"settle: a steady drift of {slope * 1e-3:+.1f} mV/us over a 27.5 us run is refused")
+    with pytest.raises(SettleError, match="drifts"):
+        settle.settle(time, vref, 5e-6)
 
 
 @pytest.mark.parametrize("case", ["short", "backwards", "repeated", "nan", "lengths", "text", "early", "late", "t0 nan"])
@@ -391,6 +432,17 @@ def test_command_stalled(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "not within" in result.stderr
+
+
+def test_command_drift(tmp_path):
+    time, vref = two_pole(2e-6, -1, end=14e-6)
+    path = tmp_path / "drift.dat"
+    write_wrdata(path, time, vref)
+    result = command(str(path), "--t0", "2e-6")
+    print(f"settle: a drifting wake refused with {result.stderr.strip()!r}")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "drifts" in result.stderr
 
 
 def test_command_garbled(tmp_path):

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from wakeref import macro, model, ngspice, tcbox, trim
+from wakeref import macro, ngspice, tcbox, trim
 
 
 def measure_trim():
@@ -48,7 +48,8 @@ def run_whole():
     lines = ["* Whole macro through every mode", head, f"Vdd vdd 0 pwl(0 0 1u {vdd})",
              f"Vpd dpd 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 70u 0 70.01u {vdd} 90u {vdd} 90.01u 0)", "Rpd dpd pd 1k",
              *bits, "Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref", "Cload vref 0 2p", ".control", "set num_threads=1",
-             "tran 20n 130u", "meas tran vref_code16 avg v(vref) from=35u to=40u",
+             "option reltol=1e-4", "save v(vref)", "tran 20n 130u 0 100n",
+             "meas tran vref_code16 avg v(vref) from=35u to=40u",
              "meas tran vref_code avg v(vref) from=65u to=70u", "meas tran vref_pd avg v(vref) from=85u to=90u",
              "meas tran vref_final avg v(vref) from=125u to=130u", ".endc", ".end"]
     deck = folder / "whole.sp"
@@ -68,6 +69,9 @@ def run_whole():
 
 def run_model():
     """Model fitted from block runs, against the transistors over temperature."""
+    # Import the fit here, because its scipy import costs every trim and tc run half a second of CPU
+    from wakeref import model
+
     model.report(*model.compare())
 
 

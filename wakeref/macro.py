@@ -54,11 +54,15 @@ def power_up(code, name, temps=None, environ=None):
     head, folder, vdd = setting(environ=environ)
     temps = temps or [None]
     lines = ["* Power-up at a trim code", head, f"Vdd vdd 0 pwl(0 0 1u {vdd})", "Rpd pd 0 1k", pins(code),
-             "Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref", "Cload vref 0 2p", ".control", "set num_threads=1"]
+             "Xdut vref pd t4 t3 t2 t1 t0 vdd 0 wakeref", "Cload vref 0 2p", ".control", "set num_threads=1",
+             "option reltol=1e-4", "save v(vref)"]
+
+    # Average VREF from 21 us after the ramp ends, as bench/ramp.sp does. Only the settled value
+    # counts here, so the step limit is twice that of the settling benches.
     for index, temp in enumerate(temps):
         if temp is not None:
             lines.append(f"option temp={temp}")
-        lines += ["tran 20n 40u", f"meas tran vref_{index} avg v(vref) from=35u to=40u"]
+        lines += ["tran 20n 23.2u 0 100n", f"meas tran vref_{index} avg v(vref) from=22u to=23.2u"]
     lines += [".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")

@@ -119,6 +119,20 @@ def crossing(time, values, level, falling):
     return float(time[index] + (level - values[index]) * slope)
 
 
+def projected_drift(time, vref, t0, exit, final, start):
+    """Distance from the final value of the trend line of the end of the run, carried on for as long again as
+    the run lasted after t0.
+
+    The line is fitted over the later half of the time inside the band, or over the averaging window from
+    start if that is longer, so that a ripple inside the band does not read as a trend.
+    """
+    begin = min(start, exit + 0.5 * (time[-1] - exit))
+    section = time >= begin
+    offset = time[section] - time[-1]
+    slope, intercept = np.polyfit(offset, vref[section], 1)
+    return float(slope * (time[-1] - t0) + intercept - final)
+
+
 def settle(time, vref, t0, band=3e-3, expect=0.6, tolerance=0.05, window=0.05):
     time, vref = _trace(time, vref)
     if not band > 0 or not tolerance >= 0 or not 0 < window < 1:
@@ -154,6 +168,13 @@ def settle(time, vref, t0, band=3e-3, expect=0.6, tolerance=0.05, window=0.05):
         level = final + math.copysign(band, vref[index] - final)
         slope = (time[index + 1] - time[index]) / (vref[index + 1] - vref[index])
         exit = float(time[index] + (level - vref[index]) * slope)
+
+    # Refuse a slow drift that a short run hides from the spread check
+    drift = projected_drift(time, vref, t0, exit, final, start)
+    if abs(drift) > band:
+        raise SettleError(
+            f"VREF still drifts: the trend of the end of the run reaches {drift * 1e3:+.2f} mV from the final "
+            f"value at {(2 * time[-1] - t0) * 1e6:.4g} us, outside the {band * 1e3:g} mV band")
 
     # Take the peak from t0 on, counting the value at t0 itself
     peak = max(float(np.interp(t0, time, vref)), float(vref[time >= t0].max(initial=-math.inf)))
