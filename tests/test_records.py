@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wakeref import model, records
+from wakeref import model, records, trim
 from wakeref.records import RecordError
 from tests.test_model import NOMINAL
 
@@ -73,9 +73,24 @@ def test_offset_sigma_gives_the_spread():
 
 def test_short_population(tmp_path):
     library = model.compile_model(tmp_path)
-    offsets, untrimmed, codes, errors, tcs = records.population(NOMINAL, tmp_path, library, 9e-3, draws=12)
+    offsets, untrimmed, codes, errors, tcs, untrimmable = records.population(NOMINAL, tmp_path, library, 9e-3,
+                                                                             draws=12)
     print(f"records: codes {codes.min()} to {codes.max()}, worst error {np.abs(errors).max():.3f} mV, "
           f"TC {tcs.min():.1f} to {tcs.max():.1f} ppm/C")
     assert len(tcs) == 12
+    assert untrimmable == 0
     assert np.all(np.abs(errors) < 0.6 * 2.65)
     assert np.corrcoef(offsets, untrimmed)[0, 1] > 0.99
+
+
+def test_population_counts_draws_out_of_reach(tmp_path):
+    # A 40 mV spread puts some of 12 draws beyond the codes, which reach about +-40 mV
+    library = model.compile_model(tmp_path)
+    offsets, untrimmed, codes, errors, tcs, untrimmable = records.population(NOMINAL, tmp_path, library, 40e-3,
+                                                                             draws=12)
+    beyond = [volt for volt in untrimmed if not trim.CODES[0] <= trim.MID_CODE + trim.round_half_up(
+        trim.STEPS * (trim.TARGET / volt - 1)) <= trim.CODES[-1]]
+    print(f"records: {untrimmable} of 12 draws out of reach, untrimmed {min(untrimmed):.4f} to {max(untrimmed):.4f} V")
+    assert untrimmable == len(beyond) > 0
+    assert len(tcs) == len(codes) == len(errors) == 12 - untrimmable
+    assert np.all(np.abs(errors) < 0.6 * 2.65)
