@@ -423,26 +423,19 @@ def test_command_missing_column(wake_file):
     assert "column 4" in result.stderr
 
 
-def test_command_stalled(tmp_path):
-    time, vref = piecewise([(0, 0.0), (3e-6, 0.2), (40e-6, 0.2)], end=40e-6)
-    path = tmp_path / "stalled.dat"
+@pytest.mark.parametrize("name, trace, t0, message", [
+    ("stalled", lambda: piecewise([(0, 0.0), (3e-6, 0.2), (40e-6, 0.2)], end=40e-6), "0", "not within"),
+    ("drifting", lambda: two_pole(2e-6, -1, end=14e-6), "2e-6", "drifts"),
+])
+def test_command_refuses(tmp_path, name, trace, t0, message):
+    time, vref = trace()
+    path = tmp_path / f"{name}.dat"
     write_wrdata(path, time, vref)
-    result = command(str(path), "--t0", "0")
-    print(f"settle: stalled wake refused with {result.stderr.strip()!r}")
+    result = command(str(path), "--t0", t0)
+    print(f"settle: a {name} wake refused with {result.stderr.strip()!r}")
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "not within" in result.stderr
-
-
-def test_command_drift(tmp_path):
-    time, vref = two_pole(2e-6, -1, end=14e-6)
-    path = tmp_path / "drift.dat"
-    write_wrdata(path, time, vref)
-    result = command(str(path), "--t0", "2e-6")
-    print(f"settle: a drifting wake refused with {result.stderr.strip()!r}")
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert "drifts" in result.stderr
+    assert message in result.stderr
 
 
 def test_command_garbled(tmp_path):
