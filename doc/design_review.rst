@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). The miss of the stretch bar on PSRR at DC at the hot, low-supply crossings was closed next (16). The margins at every crossing and the wake-up of 4 us come last, with the plan's findings on them (17 to 19) and a review of the changed design (20 to 24). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
+The plan of the macro was reviewed before design work by reading and hand analysis (findings 1 to 9, and 10 from a second reading). The first landing was then read and its benches rerun (11 to 13), and the changed start-up and amplifier bias were reviewed again by simulation, with the largest-offset mismatch samples at the worst corners and crossings (14 and 15). The miss of the stretch bar on PSRR at DC at the hot, low-supply crossings was closed next (16). The margins at every crossing and the wake-up of 4 us came next, with the plan's findings on them (17 to 19) and a review of the changed design (20 to 24). The mirror's headroom and the supply step come last, with the plan's findings on them (25 to 29) and a review of the changed design (30 to 35). Each finding gives the failing case, its severity, the fix and the test or run that covers it. The runs named here are the sign-off run of the README (``signoff run signoff/wakeref.toml``, schematic netlists) unless another is given.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +177,8 @@ The changed design was then reviewed once more, as the plan was, by simulation o
    * - 21
      - With mismatch, PSRR at 10 kHz at sf transistors, low passives, 0 C, 1.62 V falls to 34.7 dB (seed 15, below the specification's 40 dB, four of 30 samples under 40 dB), and to 40.9 dB at the ss corner itself, where three samples are under 43 dB. The mirror units sit 40 mV above VDSAT there, so their mismatched output conductance moves the core current with the supply. The landed design before this change was no better (33.7 dB). The psrr rows run without mismatch and do not see it.
      - major
-     - Not mended. Three attempts are recorded in the design notes, and each pushed the gain margin under 10 dB while leaving samples under 40 dB. The row stays open in ``signoff/pending``.
-     - Hand-run seeds of ``bench/psrr.sp`` at that crossing (design notes).
+     - Not mended at the time. Three attempts are recorded in the design notes, and each pushed the gain margin under 10 dB while leaving samples under 40 dB. The cascode bias of finding 25 mended it: 49.7 dB worst of 30 samples at that point, and at least 51.2 dB at every crossing.
+     - Hand-run seeds of ``bench/psrr.sp`` at that crossing (design notes), now the own row psrr_10k_mismatch and the mismatch pass of the crossings.
    * - 22
      - PSRR at DC at sf, 0 C, 1.62 V was 49.6 dB with low passives and 53.3 dB with high passives, against 56.7 and 58.2 dB before the change, because the tail and its switch had too little headroom.
      - minor
@@ -187,7 +187,7 @@ The changed design was then reviewed once more, as the plan was, by simulation o
    * - 23
      - Gain margin under 10 dB at 0 C, 1.98 V and low passives (9.4 dB at ss, 8.9 dB with mismatch), a point outside the crossings.
      - minor
-     - Rz at 2.15/gm6: 10.0 dB nominal (9.96 dB unrounded). With mismatch it is 9.6 dB worst over 30 samples at ss, and PSRR at 10 kHz is 42.95 dB worst over 30 samples at ff transistors, high passives, 110 C, 1.62 V, so Cc cannot close both. Recorded in ``signoff/pending`` with the PSRR row.
+     - Rz at 2.15/gm6: 10.0 dB nominal (9.96 dB unrounded). With mismatch it was 9.6 dB worst over 30 samples at ss, and PSRR at 10 kHz 42.95 dB worst over 30 samples at ff transistors, high passives, 110 C, 1.62 V, so Cc could not close both. After the changes of findings 25 and 28 the two figures are 10.9 dB and 53.5 dB over the same samples.
      - ``--ends`` run of the crossings, hand-run seeds of ``bench/loop.sp``.
    * - 24
      - A PD pulse of 30 to 40 ns gave a wake-up of 4.1 us at sf, high passives, 0 C, 1.62 V, because the weak PDBUF pull-up left PDBUF at 0.97 V and the kick of VBP small.
@@ -197,10 +197,96 @@ The changed design was then reviewed once more, as the plan was, by simulation o
 
 Found sound by the review: wake-up from PD at five processes, both passive corners, both ends of temperature and supply, nominal and the two largest-offset samples (3.18 us worst, 3.39 us over 30 samples at sf with high passives), no overshoot anywhere, the 1 ms ramp settled before VDD reaches 1.62 V, forced input offsets of ±7 mV (about ±42 mV at VREF) with no stall, the kick fading at 61 to 84 % of the final current, the headroom at ss, 1.62 V, 0 C (MA 0.12 V above VDSAT, its cascode 0.21 V, the tail 0.12 V), phase margin of at least 86 degrees at 40 points, the power-down paths at fs, 110 C, 1.98 V adding up to the total, and the trimmed TC of 18.2 to 23.5 ppm/C at 11 crossings.
 
+Mirror headroom and the supply step
+-----------------------------------
+
+The review of the plan's cascode bias and supply feedforward gave five findings, numbered here 25 to 29. The runs named are the crossings of the schematic (``python3 -m wakeref.crossings``, with ``--mismatch`` for 30 samples and ``--ends`` for every end of the ranges) and the sign-off run of the README (``signoff run signoff/wakeref.toml``, extracted amplifier and pnp array), both on revision d25da97.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - At sf transistors, low passives, 0 C, 1.62 V a regular-Vt cascode needs 1.04 V of VSG, so no gate at or above ground leaves the units 0.1 V above VDSAT, and their mismatched output conductance moves MO against MA with the supply.
+     - critical
+     - lvt cascodes of 32/1 um with their gate on VCAS from a replica of a seventh of a unit. Over 30 samples at sf and ss, 0 C, 1.62 V, each unit keeps at least 0.115 V of VSD above its VDSAT and each cascode of A and B at least 0.12 V (the review's run below).
+     - Own row psrr_10k_mismatch (30 samples at ss and ff, 53.6 dB worst), the mismatch pass of the crossings (51.2 dB worst, sf_cold_low), ``bench/mirror_step.sp`` for the headroom (design notes).
+   * - 26
+     - With the cascodes as the power-down cut, their gate sits at VDD in power-down, and a core-fed bias has no current to pull it down when PD falls, so the kick would release near 4 % of the final current.
+     - critical
+     - Regular-Vt switches on PDBUF above each unit's degeneration cut the units, VCAS rests at ground in power-down, and MPROBE has the same cascode. MT stays uncascoded, because it starts the IB current that pulls VCAS down (a cascoded MT stalled the start-up, design notes).
+     - Wake and 1 us ramp rows over 30 samples at ss and ff, and the wake-up and ramp columns of the crossings (2.69 us and 2.58 us worst, no overshoot). Power-down current 2.85 nA at fs, 110 C, 1.98 V.
+   * - 27
+     - A cascode gate that tracks node A leaves the whole supply step on each unit's VSD.
+     - major
+     - Dropped from the plan.
+     - None needed.
+   * - 28
+     - On a supply step of 0.18 V in 1 us the loop cannot move G as fast as VDD, so VREF moved by 9 to 18 mV.
+     - major
+     - A MIM capacitor from VDD to D1 equal to Cc, 0.7 pF. The gain margin with its load on D1 was held by Rz at 3/gm6, Cc of 0.7 pF and 0.6 pF on node A (design notes).
+     - Own row supply_step at every corner (3.22 mV worst), the supply step column of the crossings (3.37 mV worst), and the gain margin over 30 samples (own row loop_gm_mismatch, 11.46 dB worst).
+   * - 29
+     - A replica of a whole unit costs 2.28 uA and takes the active current at tt over 31.5 uA.
+     - minor
+     - A replica of a seventh of a unit, 0.33 uA, with its sink on the IB line.
+     - Own row i_active_margin (30.5 uA at tt).
+
+The changed design was then reviewed by simulation as the plan was, on an intermediate revision with a capacitor from VCAS to VDD, Cc of 0.6 pF, a 120 um2 pair and the amplifier not yet drawn again: start-up from zero current with the largest-offset samples at the worst crossings, headroom of every unit and cascode at sf, 0 C, 1.62 V and at fs, 110 C, 1.98 V over 30 samples, stability where the gain margin is least, the power-down paths at fs and PD exit after short pulses, and supply steps during start-up. Its findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - VREF overshot on the 1 us ramp at sf and ss transistors, 0 C: 26.6 mV in sample 1 at sf, low passives, 1.62 V, and 20 of 30 samples out of the band there. During the ramp VCAS rose to about 1 V while IB carried nothing, so the cascodes set the core current, and it then relaxed with a time constant near 1 us after the kick released.
+     - major
+     - The capacitor from VCAS to VDD, which lifted VCAS with the ramp, is removed, so the sink brings VCAS down within about 0.8 us. A pull-down of VCAS from the kick node K was tried on a copy and also cured it, but is not needed without the capacitor. No sample at sf or ss with either passive corner, at 0 C, 1.62 V or 1.98 V, overshoots by more than 0.01 mV.
+     - Own rows ramp_1us_overshoot_mismatch and wake_pd_overshoot_mismatch (30 samples at ss and ff), and the ramp overshoot column of the crossings, which the crossings tool gained for this case.
+   * - 31
+     - The drawn amplifier did not carry the feedforward capacitor, so LVS failed and the benches of the macro simulated the extracted amplifier without it (PSRR at 10 kHz 43.6 dB at ss there, 55.5 dB on the schematic).
+     - major
+     - The amplifier is drawn again with CF under the mirror load, D1 dropping onto its top plate on met4.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, extraction and the cells' rows), and every row of the macro on the extracted amplifier.
+   * - 32
+     - PSRR at DC at nominal fell under the plan's 55 dB target at points at 1.62 V: 53.7 dB at sf, high passives, 0 C, 50.8 dB at sf, low passives, 0 C, and 54.6 dB at fs, low passives, 110 C. At fs the supply step lands on the cascodes' VSD, and MO's cascode, draining into TOP, moves its unit more than MA's. At sf the amplifier's offset follows the supply through the tail's output conductance.
+     - minor
+     - The larger pair and load of the amplifier raised sf, high passives, 0 C to 56.3 dB (the sf_cold_low crossing). fs with low passives at 110 C and 1.62 V, a point outside the crossings, stays at 54.4 dB, under the target. Cascodes of 2 um recovered it to 55.7 dB in the review's run, for 0.9 dB of gain margin, and were not taken.
+     - PSRR DC columns of the crossings and of ``--ends``.
+   * - 33
+     - PSRR at DC over 30 samples fell under the 50 dB target at two crossings: 47.9 dB at ff_hot_low (sample 9, a path through the ladder at 110 C) and 49.7 dB at sf_cold_low (sample 7, the amplifier's offset following the supply).
+     - minor
+     - The larger pair and load cut the amplifier's share, and after the draws moved the two crossings give 52.5 dB and 52.2 dB. The ladder path was not traced to a device.
+     - The mismatch pass of the crossings.
+   * - 34
+     - The crossings tool printed the supply step without holding it to its 8 mV target, and had no ramp overshoot column.
+     - minor
+     - Each crossing's row ends with the design targets it misses, the supply step and both overshoots among them, and the mismatch pass does the same.
+     - ``tests/test_crossings.py`` (a step of 9 mV reads as missed).
+   * - 35
+     - The Miller fault patch applied only with fuzz.
+     - minor
+     - Its hunks were made again against the redrawn amplifier.
+     - The faults check of ``signoff run signoff/wakeref.toml``.
+
+Found sound by the review: every crossing with a figure in every cell, wake-up from PD over 30 samples at six crossings (2.66 us worst, no overshoot), the order of events at PD exit (IB rises as G falls, because MT has no cascode, so VCAS cannot block the core), the 1 ms ramp over 30 samples at three points, the gain margin over 30 samples at three ends (11.28 dB worst), PSRR at 10 kHz over 30 samples at eight points (46.6 dB worst), the power-down paths at fs, 110 C, 1.98 V (2.82 nA in all), PD pulses of 30 ns to 1 us, 10 ns supply edges of 0.18 V (12.4 mV worst against 16.3 to 37.7 mV before), and supply steps during start-up. The probe's cascode runs in triode at the operating point when cold, which does no harm because PROBE sits at least 207 mV above node A there. Not checked by the review: TC, trim, the whole-macro bench, the model and the extracted core.
+
+The amplifier's offset was then found to leave one of the 30 fixed-seed samples of the trim rows (sample 26) beyond the trim's reach once the added instances had moved the draws, and the pair and load were enlarged for it (design notes). A later change of the netlist can move the draws again, so the untrimmed sigma, not one sample, is the figure to watch.
+
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the sign-off runs of revision 6c20ab0 (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the sign-off runs of revision 77729e5 (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -214,25 +300,25 @@ Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to 
      - ``layout_missing_q2.patch``
      - qarray_dvbe
      - 50.94 to 50.98 mV at tt, ss and ff (52.5 to 56.5 mV)
-   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.125 pF
+   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.175 pF
      - ``miller_cap_quarter.patch``
      - loop_pm
-     - 34.9, 45.5 and 24.8 degrees at tt, ss and ff (at least 50)
+     - 38.1, 48.6 and 26.3 degrees at tt, ss and ff (at least 50)
    * - R1 instanced at the unit length of R2, so R2/R1 is 10.0 and the model's R1 moves by 7.1 %
      - ``r1_length_of_r2.patch``
      - tc
-     - 102.7, 101.3 and 104.2 ppm/C at tt, ss and ff (at most 70)
+     - 104.6, 103.1 and 106.5 ppm/C at tt, ss and ff (at most 70)
    * - Trim code formula with its ratio upside down, V16/0.6 instead of 0.6/V16
      - ``trim_ratio_inverted.patch``
      - vref_trimmed
-     - 9.62, 15.80 and 5.16 mV at tt, ss and ff (±2 mV)
+     - 9.44, 15.60 and 5.00 mV at tt, ss and ff (±2 mV)
 
 A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at 3/gm6 and at a tenth of its length, the extracted core still had 70.0, 72.6 and 68.9 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy, on an intermediate revision of the margins), because the crossover lies far below gm6/Cc, so the right half-plane zero costs only a few degrees. The R1 fault leaves the trimmed VREF at 27 C near 0.6 V (600.8, 599.2 and 598.9 mV at codes 22, 20 and 22 in the fault run's tc sweep), because the trim absorbs the fall of V16, which is why it is aimed at tc.
 
 Loop poles and zeros
 --------------------
 
-``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the worst over every pass of its phase through an odd multiple of −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.11 dB and 0.7 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16, revision 6c20ab0.
+``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the worst over every pass of its phase through an odd multiple of −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.2 dB and 0.9 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16, revision 77729e5.
 
 .. list-table::
    :header-rows: 1
@@ -247,27 +333,27 @@ Loop poles and zeros
      - Zeros at G
    * - tt, 1.8 V, 27 C
      - 63.3 dB
-     - 3.30 MHz
-     - 84.3 deg
-     - 10.1 MHz
-     - 11.7 dB
-     - 1.15 MHz; 5.61 MHz; pair 37.9 MHz Q 0.63
-     - 156 kHz; 1.25 MHz; 56.1 MHz
+     - 2.34 MHz
+     - 82.7 deg
+     - 8.02 MHz
+     - 12.8 dB
+     - 3.40 MHz; pair 26.8 MHz Q 0.84
+     - 119 kHz; 23.3 MHz
    * - ss, 1.62 V, 0 C
-     - 62.6 dB
-     - 2.95 MHz
-     - 88.1 deg
-     - 9.94 MHz
-     - 12.7 dB
-     - 1.77 MHz; 4.96 MHz; pair 32.0 MHz Q 0.76
-     - 144 kHz; 2.14 MHz; 36.2 MHz
+     - 62.7 dB
+     - 2.07 MHz
+     - 87.4 deg
+     - 8.11 MHz
+     - 13.9 dB
+     - 2.58 MHz; pair 23.5 MHz Q 0.98
+     - 106 kHz; 16.2 MHz
    * - ff, 1.98 V, 110 C
-     - 62.0 dB
-     - 3.18 MHz
-     - 80.4 deg
-     - 8.84 MHz
-     - 10.8 dB
-     - 1.50 MHz; pair 8.11 MHz Q 0.56; pair 35.4 MHz Q 0.63
-     - 185 kHz; 1.69 MHz; 21.6 MHz; 26.3 MHz
+     - 62.1 dB
+     - 2.32 MHz
+     - 76.9 deg
+     - 6.96 MHz
+     - 11.6 dB
+     - pair 4.58 MHz Q 0.57; pair 27.0 MHz Q 0.73
+     - 145 kHz; 7.28 MHz; 20.2 MHz
 
-The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Every closed-loop pair has a Q under 0.8, against a pair of Q 1.02 at ff before the margins were raised. Rz is four 0.69 um units of 6.8 kohm (2.15/gm6, 27.3 kohm, by the sizing at 4.5 uA) against Cc of 0.5 pF. Before the changes of the margins, with Cc of 0.34 pF, Rz at 3/gm6, a 4 um regular-Vt load and MN6, the table read 77.8, 83.1 and 72.8 degrees and 7.9, 9.5 and 7.0 dB, and the crossover lay at 3.2 to 4.2 MHz. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Every closed-loop pair has a Q under 1. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38.1 kohm, by the sizing at 4.5 uA) against Cc of 0.7 pF, with CF of 0.7 pF on D1 and 0.6 pF on node A. Before the changes of the mirror's headroom, with Cc of 0.5 pF, Rz at 2.15/gm6, 0.4 pF on node A and a 120 um2 pair, the table read 84.3, 88.1 and 80.4 degrees and 11.7, 12.7 and 10.8 dB, with the crossover at 3.0 to 3.3 MHz. Before the changes of the margins, with Cc of 0.34 pF, Rz at 3/gm6, a 4 um regular-Vt load and MN6, it read 77.8, 83.1 and 72.8 degrees and 7.9, 9.5 and 7.0 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.

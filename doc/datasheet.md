@@ -34,39 +34,42 @@ The macro is signed off at the corners below. Nominal resistors and capacitors a
 
 ## Electrical characteristics
 
-Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 6c20ab0. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
+Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 77729e5. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| VREF error after trim, 27 C, every mismatch sample (`trim_error`) | tt at 27 C, 30 mismatch samples | -1.285 | – | 1.196 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Untrimmed VREF spread, 27 C (reported) (`untrimmed_sigma`, stretch) | tt at 27 C, sigma of 30 mismatch samples | – | 11.24 | – | mV | none | reported | extracted core (qarray, ota), other blocks schematic |
-| VREF error after trim, 27 C, at every corner (`vref_trimmed`) | tt, ss, ff at 27 C | -0.845 | -0.845 | 0.006 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Whole macro through every mode, final VREF error (`whole_tt`) | tt 27 C | -0.845 | -0.845 | -0.845 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Temperature coefficient, box method, 0 to 110 C, code set at 27 C (`tc`) | tt 27 C, ss 0 C, ff 110 C | 18.08 | 18.75 | 19.47 | ppm/C | at most 70 | met | extracted core (qarray, ota), other blocks schematic |
-| Temperature coefficient at typical (`tc_typical`, stretch) | tt 27 C | 18.75 | 18.75 | 18.75 | ppm/C | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
-| PSRR at 10 kHz (`psrr_10k`) | tt 27 C, ss 0 C, ff 110 C | 45.11 | 46.75 | 47.51 | dB | at least 40 | met | extracted core (qarray, ota), other blocks schematic |
-| PSRR at DC (`psrr_dc`, stretch) | tt 27 C, ss 0 C, ff 110 C | 59.03 | 63.39 | 63.39 | dB | at least 55 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop phase margin, 2 pF load, broken at the amplifier output (`loop_pm`) | tt 27 C, ss 0 C, ff 110 C | 80.35 | 84.28 | 88.11 | deg | at least 50 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final (`wake_pd`) | tt 27 C, ss 0 C, ff 110 C | 1.671 | 2.019 | 2.813 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, to within 3 mV of final (`wake_ramp_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.312 | 1.761 | 2.196 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
+| VREF error after trim, 27 C, every mismatch sample (`trim_error`) | tt at 27 C, 30 mismatch samples | -1.268 | – | 1.242 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
+| Untrimmed VREF spread, 27 C (reported) (`untrimmed_sigma`, stretch) | tt at 27 C, sigma of 30 mismatch samples | – | 12.86 | – | mV | none | reported | extracted core (qarray, ota), other blocks schematic |
+| VREF error after trim, 27 C, at every corner (`vref_trimmed`) | tt, ss, ff at 27 C | -1.018 | -1.018 | -0.1812 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
+| Whole macro through every mode, final VREF error (`whole_tt`) | tt 27 C | -1.018 | -1.018 | -1.018 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
+| Temperature coefficient, box method, 0 to 110 C, code set at 27 C (`tc`) | tt 27 C, ss 0 C, ff 110 C | 17.94 | 17.94 | 18.85 | ppm/C | at most 70 | met | extracted core (qarray, ota), other blocks schematic |
+| Temperature coefficient at typical (`tc_typical`, stretch) | tt 27 C | 17.94 | 17.94 | 17.94 | ppm/C | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
+| PSRR at 10 kHz (`psrr_10k`) | tt 27 C, ss 0 C, ff 110 C | 55.97 | 58.17 | 58.76 | dB | at least 40 | met | extracted core (qarray, ota), other blocks schematic |
+| PSRR at DC (`psrr_dc`, stretch) | tt 27 C, ss 0 C, ff 110 C | 60.14 | 63.43 | 63.43 | dB | at least 55 | met | extracted core (qarray, ota), other blocks schematic |
+| Reference loop phase margin, 2 pF load, broken at the amplifier output (`loop_pm`) | tt 27 C, ss 0 C, ff 110 C | 76.92 | 82.74 | 87.36 | deg | at least 50 | met | extracted core (qarray, ota), other blocks schematic |
+| Wake-up from PD falling to within 3 mV of final (`wake_pd`) | tt 27 C, ss 0 C, ff 110 C | 1.613 | 1.961 | 2.684 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, to within 3 mV of final (`wake_ramp_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.426 | 1.879 | 2.567 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
 | Start-up from VDD reaching 1.62 V on a 1 ms ramp, to within 3 mV of final (`wake_ramp_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0 | 0 | 0 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
-| Active supply current (`i_active`) | tt 27 C | 30.91 | 30.91 | 30.91 | uA | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
-| Power-down supply current (`i_pd`) | ff 110 C | 9.032 | – | 9.032 | nA | at most 200 | met | extracted core (qarray, ota), other blocks schematic |
-| Verilog-A model against transistors, VREF over 0 to 110 C (`model_track`) | tt 27 C | 0.4475 | 0.4475 | 0.4475 | mV | at most 1 | met | model against the transistors, extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the wake-up run, the level its settling is measured at (`wake_level`) | tt 27 C, ss 0 C, ff 110 C | 0.6017 | 0.6044 | 0.6069 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the 1 us ramp run, the level its settling is measured at (`ramp_level_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0.6017 | 0.6044 | 0.6069 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the 1 ms ramp run, the level its settling is measured at (`ramp_level_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0.6017 | 0.6044 | 0.6069 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final, design target (`wake_pd_fast`) | tt 27 C, ss 0 C, ff 110 C | 1.671 | 2.019 | 2.813 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value after PD falls (`wake_pd_overshoot`) | tt 27 C, ss 0 C, ff 110 C | 0 | 0 | 0.0001 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, design target (`ramp_1us_fast`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.312 | 1.761 | 2.196 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
+| Active supply current (`i_active`) | tt 27 C | 30.51 | 30.51 | 30.51 | uA | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
+| Power-down supply current (`i_pd`) | ff 110 C | 3.229 | – | 3.229 | nA | at most 200 | met | extracted core (qarray, ota), other blocks schematic |
+| Verilog-A model against transistors, VREF over 0 to 110 C (`model_track`) | tt 27 C | 0.2302 | 0.2302 | 0.2302 | mV | at most 1 | met | model against the transistors, extracted core (qarray, ota), other blocks schematic |
+| Final mean VREF of the wake-up run, the level its settling is measured at (`wake_level`) | tt 27 C, ss 0 C, ff 110 C | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
+| Final mean VREF of the 1 us ramp run, the level its settling is measured at (`ramp_level_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
+| Final mean VREF of the 1 ms ramp run, the level its settling is measured at (`ramp_level_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
+| Wake-up from PD falling to within 3 mV of final, design target (`wake_pd_fast`) | tt 27 C, ss 0 C, ff 110 C | 1.613 | 1.961 | 2.684 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
+| Peak of VREF above its final value after PD falls (`wake_pd_overshoot`) | tt 27 C, ss 0 C, ff 110 C | 0 | 0 | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, design target (`ramp_1us_fast`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.426 | 1.879 | 2.567 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
 | Peak of VREF above its final value on a 1 us ramp (`ramp_1us_overshoot`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0 | 0 | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final, every mismatch sample (`wake_pd_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 1.647 | – | 2.943 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value after PD falls, every mismatch sample (`wake_pd_overshoot_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 0 | – | 0.0002 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, every mismatch sample (`ramp_1us_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 1.272 | – | 2.302 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
+| Wake-up from PD falling to within 3 mV of final, every mismatch sample (`wake_pd_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 1.518 | – | 2.759 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
+| Peak of VREF above its final value after PD falls, every mismatch sample (`wake_pd_overshoot_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 0 | – | 0.0001 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, every mismatch sample (`ramp_1us_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 1.361 | – | 2.654 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
 | Peak of VREF above its final value on a 1 us ramp, every mismatch sample (`ramp_1us_overshoot_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 0 | – | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop gain margin, 2 pF load, worst pass of the phase through -180 degrees (`loop_gm`) | tt 27 C, ss 0 C, ff 110 C | 10.75 | 11.65 | 12.74 | dB | at least 10 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop phase margin, design target (`loop_pm_margin`) | tt 27 C, ss 0 C, ff 110 C | 80.35 | 84.28 | 88.11 | deg | at least 60 | met | extracted core (qarray, ota), other blocks schematic |
-| Active supply current, design target (`i_active_margin`) | tt 27 C | 30.91 | 30.91 | 30.91 | uA | at most 31.5 | met | extracted core (qarray, ota), other blocks schematic |
+| Reference loop gain margin, 2 pF load, worst pass of the phase through -180 degrees (`loop_gm`) | tt 27 C, ss 0 C, ff 110 C | 11.64 | 12.75 | 13.88 | dB | at least 10 | met | extracted core (qarray, ota), other blocks schematic |
+| Reference loop phase margin, design target (`loop_pm_margin`) | tt 27 C, ss 0 C, ff 110 C | 76.92 | 82.74 | 87.36 | deg | at least 60 | met | extracted core (qarray, ota), other blocks schematic |
+| PSRR at 10 kHz, every mismatch sample, design target (`psrr_10k_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 53.56 | – | 59.57 | dB | at least 43 | met | extracted core (qarray, ota), other blocks schematic |
+| Reference loop gain margin, every mismatch sample, design target (`loop_gm_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 11.46 | – | 14.35 | dB | at least 10 | met | extracted core (qarray, ota), other blocks schematic |
+| Largest VREF excursion on a 0.18 V supply step in 1 us, up and back, within 1.62 to 1.98 V (`supply_step`) | tt 27 C, ss 0 C, ff 110 C | 2.644 | 2.719 | 3.218 | mV | at most 8 | met | extracted core (qarray, ota), other blocks schematic |
+| Active supply current, design target (`i_active_margin`) | tt 27 C | 30.51 | 30.51 | 30.51 | uA | at most 31.5 | met | extracted core (qarray, ota), other blocks schematic |
 
 In every run of the macro, qarray and ota are simulated as their Magic extraction (capacitance only) and the other blocks as schematic. The sign-off tool still labels each row "on the schematic" and writes netlist=schematic in values.csv.
 
@@ -78,37 +81,37 @@ A stretch row is reported and gates nothing. A settling time of 0 us means that 
 
 ![VREF over temperature](datasheet/tc.png)
 
-*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 6c20ab0, extracted core (qarray, ota), other blocks schematic.*
+*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
 
 ### Supply rejection
 
 ![Supply rejection](datasheet/psrr.png)
 
-*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 6c20ab0, extracted core (qarray, ota), other blocks schematic.*
+*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
 
 ### Loop gain and phase
 
 ![Loop gain and phase](datasheet/loop.png)
 
-*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 6c20ab0, extracted core (qarray, ota), other blocks schematic.*
+*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
 
 ### Wake-up
 
 ![Wake-up](datasheet/wake.png)
 
-*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 6c20ab0, extracted core (qarray, ota), other blocks schematic.*
+*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
 
 ### VREF against trim code
 
 ![VREF against trim code](datasheet/codes.png)
 
-*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 6c20ab0, schematic.*
+*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 77729e5, schematic.*
 
 ### Untrimmed spread
 
 ![Untrimmed spread](datasheet/untrimmed.png)
 
-*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 6c20ab0, extracted core (qarray, ota), other blocks schematic.*
+*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
 
 ### Drawn core
 

@@ -109,7 +109,7 @@ The 2.85 um ladder units have a smaller head share (20.2 % against 26.3 %), so R
 
 ## Power-down current at fs, 110 C and 1.98 V
 
-The kit's fs section has fast pfets, whose lvt devices leak about three times as much as at ff. Before the change the macro drew 176.9 nA there, 89.7 nA of it through the amplifier tail and 68 nA through the six mirror units. It now draws 21.8 nA (`CORNER=fs RES=low CAP=low TEMP=110 VDD=1.98 python3 -m wakeref.bench deck bench/pd_paths.sp`):
+This note describes the design before the units got their own switches (next notes). The kit's fs section has fast pfets, whose lvt devices leak about three times as much as at ff. Before the change the macro drew 176.9 nA there, 89.7 nA of it through the amplifier tail and 68 nA through the six mirror units. It then drew 21.8 nA (`CORNER=fs RES=low CAP=low TEMP=110 VDD=1.98 python3 -m wakeref.bench deck bench/pd_paths.sp`):
 
 | Path | Current |
 |---|---|
@@ -120,9 +120,9 @@ The kit's fs section has fast pfets, whose lvt devices leak about three times as
 | Second stage MN6 and the kick sink MK3, from G through MPD | 0.1 nA |
 | Tails MP11 and MC0, cut by their switches | under 0.01 nA |
 
-The same deck gives 8.9 nA at ff, 110 C and 1.98 V.
+The same deck gave 8.9 nA at ff, 110 C and 1.98 V.
 
-## PSRR with mismatch at 0 C and 1.62 V (open)
+## PSRR with mismatch at 0 C and 1.62 V
 
 The psrr rows run at the nominal corners, where PSRR at 10 kHz is at least 45.4 dB. With mismatch at 0 C and 1.62 V it falls much further: over 30 samples the worst is 34.7 dB at sf transistors with low passives (four samples under 40 dB) and 40.9 dB at the ss corner (three under 43 dB), both from seed 15. The landed design before the changes of the margins was no better there (33.7 dB). The mirror units have only about 40 mV above VDSAT at that point, because the slow regular-Vt cascode needs 1.07 V of VSG with its gate on ground. A supply step then lands on the units' VSD, and their mismatched output conductance moves MO against MA and MB (1,705 and 1,816 ppm for a 0.1 V step with seed 15, `bench/mirror_step.sp`).
 
@@ -136,4 +136,79 @@ Four attempts were made, each with the same 30 seeds (`bench/psrr.sp` at `CORNER
 | Mirror units 4.4 um wide, for a lower VDSAT | 39.6 dB | 8.9 dB |
 | Cascodes of 32 um and degeneration of 0.22 V | 40.0 dB | 8.8 dB |
 
-Each raised the mirror's transconductance or its load on G and took the gain margin under 10 dB, and none brought every sample above 40 dB, so none was kept. A cascode gate that tracks node A instead of ground would give the units their headroom without that cost, and it is left for later work. `signoff/pending` keeps the item open.
+Each raised the mirror's transconductance or its load on G and took the gain margin under 10 dB, and none brought every sample above 40 dB, so none was kept. A cascode gate that tracks node A was considered next and dropped, because it leaves the whole supply step on each unit's VSD. The cascode bias of the next note closes the item.
+
+## Cascode bias from a replica
+
+A regular-Vt cascode with its gate at or above ground cannot give the units more than about 0.3 V of VSD at sf, 0 C and 1.62 V, because it needs about 1.04 V of VSG there. The cascodes of MA, MB, MO and MPROBE are now pfet_01v8_lvt, 32 um by 1 um, in weak inversion, and their common gate VCAS comes from a replica. The replica is a seventh of a unit (two 0.84/3 um lvt devices in series with their gates on VCAS) over eight degeneration units, with an lvt cascode diode of a seventh of a cascode, and it is fed by a sink of two unit NMOS devices on the IB line. VCAS therefore sits one unit VSG below the degenerated source, plus the drop of the eighth resistor (about 36 mV), and each unit's VSD is its VSG less the cascode's VSG plus that drop. The units keep their VSD when VDD moves, so a supply step no longer reaches their currents through their output conductance.
+
+An lvt cascode leaks several nA with fast pfets at 110 C, so it cannot be the power-down cut. Each unit, MPROBE, MT and the replica hang from VDD through a regular-Vt switch on PDBUF (16/0.5 um for a full unit, scaled with the unit), and VCAS rests at ground in power-down, so the cascodes conduct as soon as PD falls. The power-down current at fs, 110 C and 1.98 V fell from 21.8 nA to 2.85 nA (`bench/pd_paths.sp`): 0.58 nA in the mirror, 1.23 nA in the amplifier (its VBP pull-up into the bias mirror and G's pull-up into MN6), 0.99 nA in the ladder and 0.05 nA in the start-up. The IB line still comes from MT without a cascode, because at start-up it is the first current that the kick produces, and the replica's sink needs it to pull VCAS down (see the note on a cascoded MT below).
+
+Headroom of the output unit MO, the unit MA, their cascodes and the replica, at the operating point (`bench/mirror_step.sp` through `python3 -m wakeref.bench deck` with `CORNER`, `RES`, `CAP`, `TEMP` and `VDD` set):
+
+| Point | VCAS | MA VSD (VDSAT) | MO VSD | MA cascode VSD | MO cascode VSD | Replica VSD (VDSAT) |
+|---|---|---|---|---|---|---|
+| sf, high passives, 0 C, 1.62 V | 0.362 V | 0.367 V (0.221 V) | 0.369 V | 0.256 V | 0.358 V | 0.350 V (0.232 V) |
+| sf, low passives, 0 C, 1.62 V | 0.322 V | 0.389 V (0.251 V) | 0.392 V | 0.234 V | 0.331 V | 0.374 V (0.262 V) |
+| fs, low passives, 0 C, 1.62 V | 0.564 V | 0.432 V (0.303 V) | 0.435 V | 0.188 V | 0.286 V | 0.408 V (0.324 V) |
+| fs, low passives, 110 C, 1.98 V | 1.049 V | 0.519 V (0.366 V) | 0.517 V | 0.658 V | 0.561 V | 0.473 V (0.397 V) |
+| ff, low passives, 110 C, 1.62 V | 0.655 V | 0.487 V (0.349 V) | 0.484 V | 0.331 V | 0.240 V | 0.455 V (0.368 V) |
+
+The cascode of MPROBE runs in triode at the operating point (18 to 30 mV across it when cold), because PROBE sits about 0.28 V above node A there. The probe's current matters only near the kick's release, where PROBE is near A and the cascode has 0.2 V or more.
+
+## A capacitor from VCAS to VDD overshot the ramp
+
+The first replica had a 0.5 pF MIM from VCAS to VDD, so that VCAS would follow a fast supply edge. On a 1 us ramp it lifted VCAS to 1.08 V before IB carried any current, and the sink of 0.3 uA then took about 3 us to bring VCAS down to 0.40 V. Until it did, the units had up to 80 mV less VSD, and with mismatch MO and MA parted so that VREF overshot its final value by 5.7 mV in sample 15 at ss on the schematic and by 23 mV on the extracted amplifier, against the 3 mV of the overshoot rows (9 of 60 samples over). Without the capacitor the replica charges VCAS slowly from ground and the sink holds it near its final value by the time the core is up, so there is no overshoot, and the supply step moves VREF by 2.5 to 3.4 mV as before, because the feedforward into D1 carries G and the replica follows the step within its time constant.
+
+## Short lvt cascodes let the output copy drift over temperature
+
+The first cut used lvt cascodes of 16/0.5 um. TC at fs transistors, low passives, 0 C and 1.62 V rose from 23.3 to 27.7 ppm/C, over the 25 ppm/C target. From 0 C to 110 C node A falls by 0.2 V while TOP stays near 0.65 V, so the cascodes of MA and MO see VDS that part by 0.2 V, and the drain-induced barrier lowering of a 0.5 um lvt device moves their VSG apart by about 12 mV. The units then see different VSD near their knee, and MO's copy of MA moved by 1,110 ppm over the range against 230 ppm with the old cascodes. Cascodes of 32/1 um cut the drift to about 500 ppm (23.9 ppm/C at that crossing). Longer cascodes (48/1.5 um) cut it to 330 ppm, but their capacitance on the units' drains took the gain margin at ss transistors, low passives, 0 C and 1.98 V from 10.4 to 9.5 dB (nominal, Cc of 0.5 pF), so 32/1 um was kept.
+
+## Replica sink off by its length and its width
+
+The first replica sink was one NMOS of 0.72/4 um against the IB diode of 1.26/2 um. The different lengths made its current 7 % high at fs, low passives and 0 C, which put VCAS about 55 mV low and left the MA cascode 0.14 V, and 82 mV in the worst of 30 mismatch samples. A sink of the minimum width at nearly the diode's length fixed the ratio but spread VCAS by 47 mV (one sigma over 30 samples). A sink of two stacked devices at twice the diode's length was 12 % low, so VCAS sat above G. Every device on the IB line is now the same 0.84/9.33 um unit: seven in the diode, nine in the amplifier's core share and two in the replica sink, which copies 2/7 of MT with a spread of VCAS of 14 to 15 mV.
+
+## A ratio of widths on the IB line
+
+With the diode as seven narrow units, the core share was at first one wide device of the same length (7.74 um) for 1.5 uA. It drew 2.18 uA instead, because the kit's narrow-width effect lowers the threshold of the wide device against the 0.84 um units, and the active current at tt rose from 30.6 to 35.0 uA. The core share is now nine units (1.47 uA).
+
+## A cascoded MT stalled the start-up
+
+A cascode on MT, with its gate on VCAS, raised PSRR at DC by about 0.6 dB over mismatch, but the 1 us ramp then took 9.4 to 18.9 us to start at three crossings, the supply step bench at ss with low passives, 110 C and 1.62 V failed to start, and the TC sweep at ss_cold_low stalled at 55 C. During a ramp the capacitor from VCAS to VDD lifts VCAS with the supply while IB still carries nothing, so the cascodes are held off and MT, now cascoded too, could no longer start the IB current that pulls VCAS down. MT has no cascode, so the kick on G drives IB at once.
+
+## Supply step
+
+On a step of 0.18 V in 1 us the units' VSG must follow VDD. The loop moved G too slowly for that, and VREF followed the step by 12 mV at tt and 17 mV at ff transistors with high passives, 110 C and 1.62 V, in the first cut with the lvt cascodes but without feedforward (`bench/supply_step.sp`). A MIM capacitor from VDD to D1, the diode node of the amplifier's mirror load, now injects the step's current into the mirror. MN4 draws the same current out of X, so the Miller integrator raises G at Cff/Cc times the rate of VDD. With Cff equal to Cc the step moves VREF by 2.3 to 3.4 mV at every crossing (the crossings record). A Cff of 0.6 Cc leaves about 8.8 mV at those points.
+
+## Supply feedforward and the amplifier's bandwidth
+
+The feedforward capacitor loads D1, and with Rz at 2.15/gm6 the amplifier's unity-gain frequency into the mirror gates fell to 11.3 MHz at ff on the schematic with Cc and Cff of 0.6 pF, and to 12.1 MHz with 0.55 pF, against the 12 MHz of the core's own row, which the extracted amplifier reads about 7 % lower. The gain margin over mismatch needed at least 0.55 pF of Cc. A larger Rz lifts both figures. At 3/gm6 (38 kohm) with Cc and Cff of 0.6 pF the unity-gain frequency is 13.9 MHz at ff on the schematic and the gain margin over 30 samples at ss transistors, low passives, 0 C and 1.98 V is 11.3 dB. At 3.5/gm6 the margin fell to 10.1 dB with the 32/1 um cascodes, and at 4.5/gm6 under 9 dB. After the larger amplifier pair of a later note, Cc and Cff are 0.7 pF and node A carries 0.6 pF: the unity-gain frequency at ff is 13.3 MHz on the schematic and 12.5 MHz on the extracted amplifier (sign-off run of revision 77729e5), and the gain margin over 30 samples at ss transistors, low passives, 0 C and 1.98 V is 10.9 dB.
+
+## PSRR at DC with mismatch at the 1.62 V crossings
+
+With the amplifier of the previous landing, PSRR at DC over 30 mismatch samples fell under the 50 dB target in a few samples at two crossings at 1.62 V: 47.9 dB at ff_hot_low (one sample) and 49.7 dB at sf_cold_low (two samples), while the ss and ff corners gave 53.4 dB and 59 dB. The nominal term is the amplifier's finite gain, since G must move with VDD and the input then moves by the step over the gain (about 17 uV for 0.1 V). Splitting the supply between blocks showed the mismatch terms on top: the units' different response to the small change of their VSD that the cascodes' drain-induced barrier lowering leaves, the amplifier's offset moving with its bias, and at 110 C the leakage of the ladder's transmission gates, whose wells sit on VDD. Attempts, each over the same 30 seeds at sf_cold_low (the seeds draw differently after any change in the number or order of instances, so the worst sample moves):
+
+| Attempt | PSRR at DC, worst of 30 | Other effect | Kept |
+|---|---|---|---|
+| Switches 4 um to 16 um wide, whose drop moves with VDD | 49.2 to 51.6 dB | none | yes |
+| Switches 32 um wide | 51.8 dB | none | no |
+| MT cascoded | 49.8 dB (49.2 dB before) | start-up stalled | no |
+| VCAS 36 mV lower (nine replica units) | 47.8 dB | none | no |
+| Cascodes 48/1.5 um | 49.6 dB | gain margin 10.4 dB | no |
+| Units at gm/ID 7.5 and 8.5 | 49.7 and 49.5 dB | gain margin 10.1 and 9.3 dB | no |
+| Second-stage load MP7 twice as long (ff_hot_low, nominal) | 57.6 dB (58.0 dB before) | none | no |
+| Amplifier with a 200 um2 pair and a wider load (next note) | 52.2 dB (52.5 dB at ff_hot_low) | none | yes |
+
+The last row closes the item: every crossing now holds 50 dB at DC in every sample (the crossings record).
+
+## An untrimmable sample after the draws moved
+
+The replica and the switches added instances to the mirror, which is netlisted before the amplifier, so every mismatch sample drew new values for the amplifier's devices. Sample 26 then had an input offset of 6.0 mV at tt (2.7 mV from the pair, 3.3 mV of threshold difference in the NMOS load, which the load's higher gm/ID multiplies by 1.08), and its untrimmed VREF was 648.6 mV. The trim reaches 0.6 V only from V16 of 563 to 645 mV, so the trim bench asked for code −1 and the specification's trim_error row had no figure for that sample. It was 3.9 sigma from the mean of the other 29.
+
+A 4 sigma sample among 30 can always appear after a change of the netlist, so the spread itself was narrowed. The input pair grew from 120 to 200 um2 a side, and the load from gm/ID 17.5 to 18.5 at the same 3 um length (13.4 um wide, the second stage with it), which lowers the load's share of the offset. The untrimmed sigma at tt is 12.1 mV over the 30 samples (schematic, `signoff sim signoff/wakeref.toml trim --samples 30 --schematic`), sample 26 reads +39 mV and takes code 1, and trim_error lies within −1.29 to +1.20 mV. The larger pair loads nodes A and B, which lowered the gain margin, so Cc and Cff went from 0.6 to 0.7 pF and the capacitor on node A from 0.4 to 0.6 pF. Three other cures were tried on sample 26 and not kept:
+
+| Change | Sample 26 at TOP | Cost |
+|---|---|---|
+| Load and second stage at 4.5 um | −8 mV | gain margin 9.0 dB at ss, low passives, 0 C, 1.98 V |
+| Load at 4.5 um, second stage left at 3 um | −8 mV | TC 32.9 ppm/C at fs_cold_low, from the systematic offset of unequal lengths |
+| Source degeneration of the load (gm R of 0.5 and 1) | −7 and −9 mV | TC 36 and 115 ppm/C at fs_cold_low, because D1 rises and squeezes MP1 at 110 C. Degenerating MN6 as well cut the loop gain at fs, 110 C, 1.98 V to 54 and 48 dB |
