@@ -200,7 +200,7 @@ Found sound by the review: wake-up from PD at five processes, both passive corne
 Mirror headroom and the supply step
 -----------------------------------
 
-The review of the plan's cascode bias and supply feedforward gave five findings, numbered here 25 to 29. The runs named are the crossings of the schematic (``python3 -m wakeref.crossings``, with ``--mismatch`` for 30 samples and ``--ends`` for every end of the ranges) and the sign-off run of the README (``signoff run signoff/wakeref.toml``, extracted amplifier and pnp array), both on revision d25da97.
+The review of the plan's cascode bias and supply feedforward gave five findings, numbered here 25 to 29. The runs named are the crossings of the schematic (``python3 -m wakeref.crossings``, with ``--mismatch`` for 30 samples and ``--ends`` for every end of the ranges) and the sign-off run of the README (``signoff run signoff/wakeref.toml``, extracted amplifier and pnp array), both on revision 77729e5.
 
 .. list-table::
    :header-rows: 1
