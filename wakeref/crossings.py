@@ -31,6 +31,9 @@ class Crossing:
     temp: float
     vdd: float
 
+    def label(self, seed=None):
+        return self.name if seed is None else f"{self.name} sample {seed}"
+
     def environ(self, bench_name, seed=None):
         folder = bench_name if seed is None else f"{bench_name}_sample_{seed}"
         environ = {"CORNER": self.process, "RES": self.passives, "CAP": self.passives,
@@ -190,7 +193,7 @@ class Progress:
 def run_one(crossing, bench_name, progress, seed=None):
     """Figures of one bench at one crossing and mismatch sample, or the error that stopped it."""
     environ = crossing.environ(bench_name, seed)
-    label = crossing.name if seed is None else f"{crossing.name} sample {seed}"
+    label = crossing.label(seed)
 
     # Start from an empty folder, so that no file of an earlier run is read
     shutil.rmtree(environ["SIGNOFF_DIR"], ignore_errors=True)
@@ -221,7 +224,7 @@ def run(crossings, benches=tuple(BENCHES), seeds=(None,), workers=WORKERS):
         if isinstance(outcome, dict):
             figures[crossing.name][seed].update(outcome)
         else:
-            failures.append((crossing.name if seed is None else f"{crossing.name} sample {seed}", bench_name, outcome))
+            failures.append((crossing.label(seed), bench_name, outcome))
     return figures, failures
 
 
