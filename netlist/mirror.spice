@@ -51,9 +51,11 @@ XRT2 sT0 sT GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
 XMT IB G sT VDD sky130_fd_pr__pfet_01v8_lvt w={w_mir/2} l={l_mir} ad={0.29*w_mir/2} as={0.29*w_mir/2} pd={2*(w_mir/2+0.29)} ps={2*(w_mir/2+0.29)}
 
 * Cascode bias replica, a seventh of a unit at the units' density
-* MR and MRC both have their gates on VCAS, so MR takes the VSG of a unit and VCAS sits one unit VSG
-* below the degenerated source, where G sits. MR's drain is then one cascode VSG above VCAS, as each
-* unit's is. The sink comes from the IB line, so the replica runs with the core and needs no PMOS on G.
+* MR1, MR2 and MRC all have their gates on VCAS, so the series pair MR1 and MR2 takes the VSG of a unit
+* and VCAS sits one unit VSG below the degenerated source, where G sits, less the drop of the eighth
+* resistor (about 36 mV), which the units keep as extra VSD. MR2's drain is then one cascode VSG above
+* VCAS, as each unit's is. The sink comes from the IB line, so the replica runs with the core and needs
+* no PMOS on G.
 XSR hR PDBUF VDD VDD sky130_fd_pr__pfet_01v8 w={w_sw/7} l=0.5 ad={0.29*w_sw/7} as={0.29*w_sw/7} pd={2*(w_sw/7+0.29)} ps={2*(w_sw/7+0.29)}
 XRR1 hR r1 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
 XRR2 r1 r2 GND sky130_fd_pr__res_high_po w={w_core} l={l_deg}
