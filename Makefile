@@ -9,7 +9,7 @@ BENCH ?= wake
 SIM ?=
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder gds layout sim trim wake codes poles crossings model records datasheet test signoff clean
+.PHONY: all size ladder gds $(LEAVES:%=leaf-%) layout sim trim wake codes poles crossings model records datasheet test signoff clean
 
 all: size
 
@@ -20,9 +20,14 @@ size: ladder
 ladder:
 	$(PYTHON) netlist/gen_ladder.py
 
-# Core layout from the device generators, then DRC, LVS and extraction
+# Drawn blocks from the device generators, four at a time, then DRC, LVS and extraction
+LEAVES = qarray ota
+
 gds:
-	$(PYTHON) layout/core.py
+	$(MAKE) -j4 $(LEAVES:%=leaf-%)
+
+leaf-%:
+	$(PYTHON) layout/$*.py
 
 layout: gds
 	signoff run signoff/core.toml --only drc,lvs,pex

@@ -169,14 +169,14 @@ def main():
     below = "GND"
     for piece in range(1, BOTTOM_PIECES + 1):
         above = "tap0" if piece == BOTTOM_PIECES else f"bottom{piece}"
-        lines.append(f"Xbottom{piece} {above} {below} GND sky130_fd_pr__res_high_po "
-                     f"w={number(WIDTH)} l={number(piece_length)} $ bottom piece")
+        lines.append(f"Xbottom{piece} {above} {below} GND sky130_fd_pr__res_high_po_2p85 "
+                     f"l={number(piece_length)} $ bottom piece")
         below = above
 
     lines += ["", "* Tap segments", comment(segment_group)]
     for index in range(1, TAPS):
-        lines.append(f"Xsegment{index} {tap(index)} {tap(index - 1)} GND sky130_fd_pr__res_high_po "
-                     f"w={number(WIDTH)} l={number(segment_length)} $ one step")
+        lines.append(f"Xsegment{index} {tap(index)} {tap(index - 1)} GND sky130_fd_pr__res_high_po_2p85 "
+                     f"l={number(segment_length)} $ one step")
 
     # Write the switch tree, tap 2k on the even side and 2k+1 on the odd side
     for level in range(1, BITS + 1):

@@ -17,7 +17,19 @@ XCK VBP PDBUF sky130_fd_pr__cap_mim_m3_1 w={w_ck} l={w_ck}
 XRR1 PROBE r1 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
 XRR2 r1 r2 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
 XRR3 r2 r3 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
-XRR4 r3 GND GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR4 r3 r4 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR5 r4 r5 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR6 r5 r6 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR7 r6 r7 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR8 r7 r8 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR9 r8 r9 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR10 r9 r10 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR11 r10 r11 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR12 r11 r12 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR13 r12 r13 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR14 r13 r14 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR15 r14 r15 GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
+XRR16 r15 GND GND sky130_fd_pr__res_high_po_0p35 l={l_rep}
 
 * Comparison of node A with the probe replica
 * The pair is regular-Vt so that, with both inputs at ground, CT sits high enough above K for the
