@@ -187,3 +187,16 @@ def write(cell):
     OUT.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT / f"{cell.name}.gds"))
     print("wrote", OUT / f"{cell.name}.gds")
+
+
+def pin(cell, name, x, edge, start=None, lower=None, width=1.0):
+    """A met3 pad labelled name with its top side on the edge, reached on met4 from start on layer lower."""
+    centre = edge - 0.5
+    if start is not None:
+        if lower != "met4":
+            via(cell, *start, lower, "met4")
+        wire(cell, "met4", start[0], start[1], x, start[1])
+        wire(cell, "met4", x, start[1], x, centre)
+        via(cell, x, centre, "met3", "met4")
+    rect(cell, "met3", x - width / 2, edge - 1.0, x + width / 2, edge)
+    label(cell, "met3", name, x, centre)

@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import Placed, gates, generate, label, place, rect, sizes, snap, strap, top_plate, via, wire, write
+from draw import Placed, gates, generate, label, pin, place, rect, sizes, snap, strap, top_plate, via, wire, write
 
 
 def ota(param):
@@ -60,8 +60,6 @@ def ota(param):
     strap(cell, y_pair + 4, [unit.strips[1] for unit in mp2])
     gates(cell, [bar for unit in mp1 for bar in unit.top], c_inn)
     gates(cell, [bar for unit in mp2 for bar in unit.bottom], c_inp)
-    label(cell, "met1", "INN", mp1[0].x, c_inn)
-    label(cell, "met1", "INP", mp2[0].x, c_inp)
 
     # Place the mirror load as D A B B A D, A being the diode MN3
     pitch = ring_pitch("load")
@@ -78,7 +76,6 @@ def ota(param):
     gnd = [x for unit in load for x in unit.rings] + [unit.strips[0] for unit in mn3 + mn4]
     gnd += load[0].strips + load[5].strips + mn6.rings + mn6.strips[::2] + [mnd1.rings[0], mnd1.strips[0]]
     strap(cell, y_nmos, sorted(set(gnd)))
-    label(cell, "met2", "GND", load[0].rings[0], y_nmos)
 
     # Join D1 from the mirror gates to MP1
     gates(cell, [bar for unit in mn3 + mn4 for bar in unit.top], c_d1, extra=[mp1[0].strips[1]])
@@ -104,7 +101,6 @@ def ota(param):
     # Bring out PD
     bar = mnd1.bottom[0]
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
-    label(cell, "met1", "PD", (bar[0] + bar[2]) / 2, mnd1.box[1] - 0.6)
 
     # Place the bias row, MP7 over MN6 and then MPS and MP11 evenly between MP12 and MP7
     # MP12 sits 0.8 um left of the pair, so that the even spread leaves 1.32 um between n-wells,
@@ -124,16 +120,13 @@ def ota(param):
     vdd = mp12.rings + mps.rings + mp11.rings + mp7.rings + [mp12.strips[0], mpd2.rings[0], mpd2.strips[0]]
     vdd += mp11.strips[::2] + mp7.strips[::2]
     strap(cell, y_bias, sorted(set(vdd)))
-    label(cell, "met2", "VDD", mp12.rings[0], y_bias)
 
     # Join VBP, and bring out PDB
     drain = mpd2.tall[2]
     gates(cell, mp12.bottom + mp11.bottom + mp7.bottom, c_vbp, extra=[mpd2.strips[1]])
     rect(cell, "met1", drain[0], c_vbp, drain[2], drain[1] + 0.3)
-    label(cell, "met1", "VBP", mp12.x, c_vbp)
     bar = mpd2.top[0]
     wire(cell, "met1", (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
-    label(cell, "met1", "PDB", (bar[0] + bar[2]) / 2, mpd2.box[3] + 0.6)
 
     # Join the tail drains to MPS as ST, and drop S from MPS to the pair
     strap(cell, y_bias + 3, [*mps.strips[1::2], *mp11.strips[1::2]])
@@ -145,14 +138,12 @@ def ota(param):
 
     # Bring out PDBUF
     gates(cell, mps.top, mps.box[3] + 0.6)
-    label(cell, "met1", "PDBUF", (mps.top[0][0] + mps.top[0][2]) / 2, mps.box[3] + 0.6)
 
     # Join G from MP7 and MN6 to Rz
     x_g = mn6.strips[1]
     via(cell, x_g, y_nmos + 2, "met1", "met3")
     via(cell, x_g, y_bias + 2, "met1", "met3")
     wire(cell, "met3", x_g, y_nmos + 2, x_g, y_bias + 2)
-    label(cell, "met3", "G", x_g, y_pair)
 
     # Chain the four Rz units from G to Z
     rz = Placed(cell, cells["rz"], mpd2.box[2] + 4.0, y_pair)
@@ -193,6 +184,28 @@ def ota(param):
     y_z = plate[3] - 1.0
     wire(cell, "met4", z_pad[0], z_pad[1], z_pad[0], y_z)
     wire(cell, "met4", z_pad[0], y_z, min(z_pad[0], plate[2] - 1.0), y_z)
+
+    # Bring every port up to a pad on the top edge, on met4 over the block
+    # Each riser leaves its net where no other net's met2 or met3 passes.
+    edge = mp11.box[3] + 2.0
+    rect(cell, "met3", spine, y_bias + 1.0, spine + 2.0, edge - 1.0)
+    pin(cell, "VDD", spine + 1.5, edge, width=3.0)
+    pin(cell, "GND", 4.5, edge, start=(4.5, y_nmos), lower="met2")
+    pin(cell, "PDBUF", 8.0, edge, start=(8.0, mps.box[3] + 0.6), lower="met1")
+    pin(cell, "INN", 17.0, edge, start=(17.0, c_inn), lower="met1")
+    pin(cell, "INP", 20.5, edge, start=(20.5, c_inp), lower="met1")
+    pin(cell, "VBP", 24.0, edge, start=(24.0, c_vbp), lower="met1")
+    wire(cell, "met3", x_g, y_bias + 2, x_g, edge - 0.5)
+    pin(cell, "G", x_g, edge)
+    x_pdb = (mpd2.top[0][0] + mpd2.top[0][2]) / 2
+    pin(cell, "PDB", x_pdb, edge, start=(x_pdb, mpd2.box[3] + 0.6), lower="met1")
+
+    # Turn PD's riser aside from PDB's
+    x_pd = (mnd1.bottom[0][0] + mnd1.bottom[0][2]) / 2
+    via(cell, x_pd, mnd1.box[1] - 0.6, "met1", "met4")
+    wire(cell, "met4", x_pd, mnd1.box[1] - 0.6, x_pd, y_bias - 3.0)
+    wire(cell, "met4", x_pd, y_bias - 3.0, x_pd + 3.0, y_bias - 3.0)
+    pin(cell, "PD", x_pd + 3.0, edge, start=(x_pd + 3.0, y_bias - 3.0), lower="met4")
     return cell
 
 

@@ -2,7 +2,7 @@
 
 import gdstk
 
-from draw import KIT, label, rect, via, wire, write
+from draw import KIT, pin, rect, via, wire, write
 
 # pnp array, units by (row, column)
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
@@ -35,20 +35,23 @@ def qarray():
     for x0, y0, x1, y1 in [(low, low, high, low), (low, high, high, high), (low, low, low, high), (high, low, high, high)]:
         wire(cell, "met2", x0, y0, x1, y1, 1.0)
     wire(cell, "met2", high, 2 * PITCH + CENTRE, size, 2 * PITCH + CENTRE, 1.0)
-    label(cell, "met2", "EB", size - 0.5, 2 * PITCH + CENTRE)
 
     # Bring EA from Q1 out to the left on met3
     middle = Q1[0] * PITCH + CENTRE
     via(cell, middle, middle, "met1", "met3", 2)
     wire(cell, "met3", 0, middle, middle, middle, 1.0)
-    label(cell, "met3", "EA", 0.5, middle)
 
     # Strap GND along the bottom collector ring
     rect(cell, "met1", 0.2, 0.19, size - 0.2, 0.56)
     for k in range(int((size - 1.0) / 0.5)):
         x = 0.5 + k * 0.5
         rect(cell, "li", x, 0.29, x + 0.17, 0.46, 44)
-    label(cell, "met1", "GND", 1.0, 0.375)
+
+    # Bring the ports up to pads on the top edge, on met4 over the array
+    edge = size + 2.0
+    pin(cell, "EA", 2.0, edge, start=(2.0, middle), lower="met3")
+    pin(cell, "GND", size - 6.0, edge, start=(size - 6.0, 0.375), lower="met1", width=3.0)
+    pin(cell, "EB", size - 1.0, edge, start=(size - 1.0, 2 * PITCH + CENTRE), lower="met2")
     return cell
 
 
