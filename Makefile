@@ -1,6 +1,7 @@
 # Wakeref build and benches
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 TEMP ?=
 VDD ?=
@@ -9,7 +10,7 @@ BENCH ?= wake
 SIM ?=
 CONFIG = signoff/wakeref.toml
 
-.PHONY: all size ladder gds $(LEAVES:%=leaf-%) layout sim trim wake codes poles crossings model records datasheet test signoff clean
+.PHONY: all size ladder gds $(LEAVES:%=leaf-%) layout picture sim trim wake codes poles crossings model records datasheet test signoff clean
 
 all: size
 
@@ -20,17 +21,24 @@ size: ladder
 ladder:
 	$(PYTHON) netlist/gen_ladder.py
 
-# Drawn blocks from the device generators, four at a time, then DRC, LVS and extraction
-LEAVES = qarray ota
+# Drawn blocks from the device generators, four at a time, then the top cell and its LEF;
+# then DRC, LVS and extraction of every block and of the macro
+LEAVES = qarray ota bgres mirror otabias startup ladder
 
 gds:
 	$(MAKE) -j4 $(LEAVES:%=leaf-%)
+	$(PYTHON) layout/wakeref.py
 
 leaf-%:
 	$(PYTHON) layout/$*.py
 
 layout: gds
 	signoff run signoff/core.toml --only drc,lvs,pex
+	signoff run signoff/macro.toml --only drc,lvs,pex,lef
+
+# Picture of the macro for the README and the datasheet
+picture: gds
+	$(PYTHON_EXE) doc/macro_layout.py
 
 # One bench at one corner, through the sign-off tool's model loading
 sim: gds

@@ -17,7 +17,9 @@ def generate(tmp_path, run=CASE / "run"):
     out = tmp_path / "doc" / "datasheet.md"
     status = datasheet.main(["--run", str(run), "--config", str(CASE / "config.toml"),
                              "--codes", str(CASE / "vref_codes.txt"), "--out", str(out),
-                             "--plots", str(tmp_path / "doc" / "datasheet")])
+                             "--plots", str(tmp_path / "doc" / "datasheet"),
+                             "--lef", str(CASE / "layout" / "wakeref.lef"),
+                             "--layout-run", str(CASE / "layout" / "core"), "--layout-run", str(CASE / "layout" / "macro")])
     return status, out
 
 
@@ -133,3 +135,16 @@ def test_missing_codes_fail(tmp_path, capsys):
     print(f"datasheet test: {last}")
     assert status == 1 and "none.txt" in last
     assert not out.exists()
+
+
+def test_layout_section(tmp_path):
+    status, out = generate(tmp_path)
+    assert status == 0
+    text = out.read_text()
+
+    # Check the outline, a pin on each of two edges and the areas
+    print("datasheet test: layout section", [line for line in text.splitlines() if line.startswith("| VREF |")])
+    assert "300 um wide and 200 um high (60000 um2)" in text
+    assert "| VREF | met3 | top | 250.50 | 199.50 | 1.00 | 1.00 |" in text
+    assert "| PD | met4 | left |" in text
+    assert "| ota | 4303 |" in text and "| wakeref | 60000 |" in text

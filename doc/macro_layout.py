@@ -1,29 +1,17 @@
-"""Picture of the drawn core, written to doc/core_layout.png"""
+"""Picture of the drawn macro, written to doc/macro_layout.png"""
 
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout"
-PNG = ROOT / "doc/core_layout.png"
+PNG = ROOT / "doc/macro_layout.png"
 
-# the amplifier with the array to its right, on one top cell
-layout = db.Layout()
-for name in ("ota", "qarray"):
-    if not (GDS / f"{name}.gds").exists():
-        sys.exit(f"no {GDS / name}.gds: run make gds first")
-    layout.read(str(GDS / f"{name}.gds"))
-top = layout.create_cell("core")
-ota, qarray = layout.cell("ota"), layout.cell("qarray")
-gap = 10 / layout.dbu
-top.insert(db.CellInstArray(ota.cell_index(), db.Trans(0, 0)))
-shift = ota.bbox().right + gap - qarray.bbox().left
-top.insert(db.CellInstArray(qarray.cell_index(), db.Trans(int(shift), int(ota.bbox().bottom - qarray.bbox().bottom))))
-merged = GDS / "core.gds"
-layout.write(str(merged))
+merged = GDS / "wakeref.gds"
+if not merged.exists():
+    sys.exit(f"no {merged}: run make gds first")
 
 # solid layers on white, no hatching, so the file stays small
 view = lay.LayoutView()
