@@ -212,3 +212,25 @@ A 4 sigma sample among 30 can always appear after a change of the netlist, so th
 | Load and second stage at 4.5 um | −8 mV | gain margin 9.0 dB at ss, low passives, 0 C, 1.98 V |
 | Load at 4.5 um, second stage left at 3 um | −8 mV | TC 32.9 ppm/C at fs_cold_low, from the systematic offset of unequal lengths |
 | Source degeneration of the load (gm R of 0.5 and 1) | −7 and −9 mV | TC 36 and 115 ppm/C at fs_cold_low, because D1 rises and squeezes MP1 at 110 C. Degenerating MN6 as well cut the loop gain at fs, 110 C, 1.98 V to 54 and 48 dB |
+
+## Resistors at the widths that Magic draws
+
+Magic draws res_high_po only at the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and netgen matches only the width-named devices, so every resistor moved to one of those widths before its block was drawn. The core resistors and the mirror's degeneration went from 1 um to 0.69 um, one width for both so that their heads and tempco track. The degeneration is now four units of 57 um in each mirror unit, near the 58 um of an R2 unit, so that every core resistor has about one length. The amplifier's floor is 64 units of 0.35 um, and the probe's replica is 16 units of 0.35 um, the width with the least capacitance per ohm. The ladder kept 2.85 um. Its head is 115 ohm, 20 % of a 568.6 ohm segment. At 1.41 um the head would be 221 ohm (39 %), and at 0.69 um 409 ohm (72 %), both above a third of a segment.
+
+Each resistor keeps its value, since the lengths come from the same formula. R2/R1 stays 10.70. The row figures moved as follows (signoff run of signoff/wakeref.toml at revision bcf1bbf against revision 77729e5, on the extracted amplifier and pnp array and the other blocks as schematic).
+
+| Figure | 77729e5 | bcf1bbf |
+|---|---|---|
+| Gain margin, worst corner (dB) | 11.64 | 11.78 |
+| Gain margin over 30 samples (dB) | 11.46 | 11.49 |
+| Wake-up from PD, worst corner (us) | 2.68 | 2.69 |
+| Wake-up over 30 samples (us) | 2.76 | 2.77 |
+| Error after trim over 30 samples (mV) | -1.27 | -1.41 |
+| Untrimmed sigma (mV) | 12.86 | 11.22 |
+| Temperature coefficient, worst corner (ppm/C) | 18.9 | 19.8 |
+
+The narrow degeneration did not lower the gain margin, because each unit is now a quarter of the length, so its end capacitance sits at a quarter of the resistance. The untrimmed sigma moved because the new units draw new mismatch samples, not because the spread of the design changed.
+
+## Lengths from the wrong model card
+
+The first move sized each unit from the contact and sheet figures in the kit's own card of each width-named device (`sky130_fd_pr__res_high_po_0p69.model.spice` and the others under libs.ref). Those figures differ from the library that the benches load, in which each width-named device is the generic res_high_po at its width. R1 came out 3.4 % low and each ladder unit 2.7 % high, so VREF at code 16 rose to 648 mV at tt, and the trim ran out of codes. The lengths now come from the generic formula, which is the device that is simulated.
