@@ -31,8 +31,4 @@ XR2b10 b9 GND GND sky130_fd_pr__res_high_po_0p69 l={l_r2}
 
 * Balance of node A
 XCA A GND sky130_fd_pr__cap_mim_m3_1 w={w_ca} l={w_ca} $ rolls node A off above the crossover, so the difference of B and A lags less and the gain margin grows
-
-* Wire loads, 40 um to the array and the amplifier
-CwireA A GND 4f
-CwireB B GND 4f
 .ends bgres
