@@ -21,7 +21,7 @@ ladder:
 	$(PYTHON) netlist/gen_ladder.py
 
 # Drawn blocks from the device generators, four at a time, then DRC, LVS and extraction
-LEAVES = qarray ota bgres otabias
+LEAVES = qarray ota bgres otabias startup
 
 gds:
 	$(MAKE) -j4 $(LEAVES:%=leaf-%)
