@@ -131,6 +131,4 @@ XMRD VCAS PDBUF GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1
 * Power-down pull-up of G
 XMPD G PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only in PD, small to keep G light
 
-* Wire load of G, 120 um across the mirror
-CwireG G GND 12f
 .ends mirror
