@@ -7,6 +7,8 @@ from draw import Placed, gates, generate, label, rect, sizes, strap, via, wire, 
 # Mirror row, left to right, with a dummy at each end: the full units in a common centroid about
 # the two half units, and the same order for the switches, cascodes and degeneration groups
 ROW = ["D", "A1", "B1", "O1", "P", "T", "O2", "B2", "A2", "D"]
+# Degeneration period, each half unit taking two places
+PERIOD = ["A1", "B1", "O1", "P", "T", "T", "P", "O2", "B2", "A2"]
 OUTPUT = {"A1": "A", "A2": "A", "B1": "B", "B2": "B", "O1": "TOP", "O2": "TOP", "P": "PROBE"}
 HALF = {"P", "T"}
 DEGENERATION = 4
@@ -21,11 +23,12 @@ def mirror(param):
     lvt, rvt = "pfet_01v8_lvt", "pfet_01v8"
     w_half = param["w_mir"] / 2
     # Every mirror finger is a half unit, so that the full and half units share rings at one height.
-    # The switches and cascodes keep their gate contacts on one side, so that a drain leaves on met1 past them.
+    # Every gate is contacted on one side only: G's side for the mirrors, to keep G's poly short, and
+    # the side away from the drain's exit for the switches and cascodes.
     row_resistors = DEGENERATION * sum(2 if name in HALF else 1 for name in ROW if name != "D")
     devices = {
-        "mir": (lvt, dict(w=w_half, l=param["l_mir"], nf=2, **ring)),
-        "mirh": (lvt, dict(w=w_half, l=param["l_mir"], nf=1, **ring)),
+        "mir": (lvt, dict(w=w_half, l=param["l_mir"], nf=2, topc=0, **ring)),
+        "mirh": (lvt, dict(w=w_half, l=param["l_mir"], nf=1, topc=0, **ring)),
         "cas": (lvt, dict(w=param["w_cas"] / 2, l=param["l_cas"], nf=2, botc=0, **ring)),
         "cash": (lvt, dict(w=param["w_cas"] / 2, l=param["l_cas"], nf=1, botc=0, **ring)),
         "sw": (rvt, dict(w=param["w_sw"] / 2, l=0.5, nf=2, topc=0, **ring)),
@@ -36,7 +39,7 @@ def mirror(param):
         "sink": ("nfet_01v8", dict(w=param["w_nb"], l=param["l_nb"], nf=1, **ring)),
         "mrd": ("nfet_01v8", dict(w=0.5, l=0.5, nf=1, **ring)),
         "mpd": (rvt, dict(w=1, l=0.5, nf=1, botc=0, **ring)),
-        "res": ("res_high_po_0p69", dict(l=param["l_deg"], nx=row_resistors + REPLICA + 3, viagt=100)),
+        "res": ("res_high_po_0p69", dict(l=param["l_deg"], nx=row_resistors + REPLICA + 3, viagr=100)),
     }
     cells = generate(devices, "mirror")
     print("placing and wiring mirror")
@@ -82,7 +85,7 @@ def mirror(param):
 
     # Place each cascode under its mirror's drain, and MRC under MR2's drain
     cascodes = {}
-    for name, output in OUTPUT.items():
+    for name in OUTPUT:
         drain = unit[name].strips[1]
         cascodes[name] = Placed(cell, cells["cash" if name in HALF else "cas"], drain, y_cas)
     y_mrc = y_cas + box("cas")[3] - box("mrc")[3]
@@ -110,7 +113,8 @@ def mirror(param):
 
     # Tie the dummies and MPD's source and well to VDD, out to the spine
     for placed in dummies:
-        placed.short_top(cell)
+        strips, bar = placed.tall[1:-1], placed.bottom[0]
+        rect(cell, "met1", strips[0][0], bar[1], strips[-1][2], strips[0][1] + 0.3)
     strap(cell, y_mir - 0.4, sorted({*mpd.rings, mpd.strips[0], *dummies[0].rings, *dummies[0].strips}), extra=[spine / 2])
     strap(cell, y_mir - 0.4, dummies[1].rings + dummies[1].strips)
     via(cell, spine / 2, y_mir - 0.4, "met2", "met3")
@@ -126,6 +130,7 @@ def mirror(param):
     # Strap each cascode's sources with its well, and join the gates on VCAS
     for name, placed in cascodes.items():
         strap(cell, y_cas + 6.0, sorted([*placed.rings, *placed.strips[::2]]))
+
     # Tie MRC's drain to its gate in one piece with the VCAS stub, which would leave a notch beside the bar
     drain, bar = mrc.tall[2], mrc.top[0]
     rect(cell, "met1", mrc.x - 0.15, drain[3] - 0.3, drain[2], bar[3])
@@ -166,81 +171,97 @@ def mirror(param):
     via(cell, x_jumper, y_vdd, "met2", "met3")
     wire(cell, "met3", x_jumper, y_mir + 0.6, x_jumper, y_vdd)
 
-    # Place the degeneration row, the matched units centred over the mirror row
+    # Interleave the degeneration units in four periods of alternate sense, so that every unit's
+    # resistors share one centroid, and chain the replica's beyond a dummy
     count = devices["res"][1]["nx"]
+    order = ["D"] + [name for k in range(4) for name in (PERIOD if k % 2 == 0 else PERIOD[::-1])]
+    order += ["D"] + ["R"] * REPLICA + ["D"]
+    assert len(order) == count and all(order.count(name) == (8 if name in HALF else 4) for name in unit)
+    groups = {name: [k for k, each in enumerate(order) if each == name] for name in [*unit, "R"]}
+
+    # Centre the matched units over the mirror row
     res_probe = Placed(gdstk.Cell("probe"), cells["res"], 0, 0)
-    pads = sorted(res_probe.tall)
+    pads = sorted(shape for shape in res_probe.tall if shape[3] - shape[1] < 5)
     pitch = pads[2][0] - pads[0][0]
-    centre_index = 1 + (row_resistors - 1) / 2
-    x_res = x_mid - (centre_index - (count - 1) / 2) * pitch
+    pad_x = [(k - (count - 1) / 2) * pitch for k in range(count)]
+    x_res = x_mid - (pad_x[1] + pad_x[row_resistors]) / 2
+    pad_x = [x_res + x for x in pad_x]
 
-    # Order the resistor groups like the units, then the replica's after a dummy
-    groups, index = {}, 1
-    for name in ROW:
-        if name != "D":
-            size = DEGENERATION * (2 if name in HALF else 1)
-            groups[name] = list(range(index, index + size))
-            index += size
-    groups["R"] = list(range(index + 1, index + 1 + REPLICA))
-    idle = [0, index, count - 1]
-
-    # Assign each chain end its track between the switches and the resistors
-    nets = []
-    for name in [*unit, "R"]:
-        first, last = groups[name][0], groups[name][-1]
-        switch = xsr if name == "R" else switches[name]
-        source = mr1.strips[0] if name == "R" else unit[name].strips[0]
-        nets.append(("h", name, first, switch.strips[1]))
-        nets.append(("s", name, last, source))
-    pad_x = [x_res + (k - (count - 1) / 2) * pitch for k in range(count)]
-    spans = sorted(nets, key=lambda net: min(pad_x[net[2]], net[3]))
-    ends_at, track = [], {}
-    for net in spans:
-        left, right = sorted((pad_x[net[2]], net[3]))
-        for k, last in enumerate(ends_at):
-            if last + TRACK < left:
-                break
-        else:
-            k = len(ends_at)
-            ends_at.append(0)
-        ends_at[k] = right
-        track[net[:2]] = k
-    y_res = y_track0 + (len(ends_at) - 1) * TRACK + 1.0 - res_probe.box[1]
-    res = Placed(cell, cells["res"], x_res, y_res)
-    bottoms, tops = sorted(res.tall)[0::2], sorted(res.tall)[1::2]
-
-    # Chain each group in a meander, so that both ends leave at the bottom
+    # Chain each unit's resistors from left to right, joining top and bottom ends in turn; the
+    # ends of a chain leave at the bottom for the switch drain and the mirror source
+    joins = {"top": [], "bottom": []}
     for name, members in groups.items():
         for j in range(len(members) - 1):
-            pair = (tops if j % 2 == 0 else bottoms)[members[j]], (tops if j % 2 == 0 else bottoms)[members[j + 1]]
-            rect(cell, "met1", pair[0][0], pair[0][1], pair[1][2], pair[0][3])
+            joins["top" if j % 2 == 0 else "bottom"].append((members[j], members[j + 1], None))
+        switch = xsr if name == "R" else switches[name]
+        source = mr1.strips[0] if name == "R" else unit[name].strips[0]
+        joins["bottom"].append((members[0], None, (switch.strips[1], switch.tall[2][3] - 0.3)))
+        joins["bottom"].append((members[-1], None, (source, y_mir if name == "R" else y_mir + 0.4)))
 
-    # Tie both ends of each dummy resistor to the ring through li
-    for k in idle:
-        centre = (bottoms[k][0] + bottoms[k][2]) / 2
-        rect(cell, "li", centre - 0.345, res.box[1] + 0.125, centre + 0.345, bottoms[k][3])
-        rect(cell, "li", centre - 0.345, tops[k][1], centre + 0.345, res.box[3] - 0.125)
+    # Give each join that spans more than a neighbour its own track, reused along the channel
+    def tracks(nets):
+        last, chosen = [], {}
+        for net in sorted(nets, key=lambda net: span(net)[0]):
+            left, right = span(net)
+            free = [k for k, end in enumerate(last) if end + TRACK < left]
+            if not free:
+                last.append(0)
+                free = [len(last) - 1]
+            last[free[0]] = right
+            chosen[net] = free[0]
+        return chosen, len(last)
 
-    # Run each chain end down to its track, then on met3 to its switch drain or mirror source
+    def span(net):
+        first, second, device = net
+        xs = [pad_x[first], pad_x[second] if second is not None else device[0]]
+        return min(xs), max(xs)
+
+    routed = {side: [net for net in nets if net[1] is None or net[1] - net[0] > 1] for side, nets in joins.items()}
+    below, n_below = tracks(routed["bottom"])
+    above, n_above = tracks(routed["top"])
+    y_res = y_track0 + (n_below - 1) * TRACK + 1.0 - res_probe.box[1]
+    res = Placed(cell, cells["res"], x_res, y_res)
+    pads = sorted(shape for shape in res.tall if shape[3] - shape[1] < 5)
+    ends = {"bottom": pads[0::2], "top": pads[1::2]}
+    y_above = res.box[3] + 1.0
+
+    # Join neighbours at their pads, and the rest through the channels
     risers = []
-    for kind, name, pad, x_device in nets:
-        y = y_track0 + track[(kind, name)] * TRACK
-        shape = bottoms[pad]
-        x_pad = (shape[0] + shape[2]) / 2
-        wire(cell, "met1", x_pad, y, x_pad, shape[1] + 0.3)
-        via(cell, x_pad, y, "met1", "met2")
-        wire(cell, "met2", x_pad, y, x_device, y)
-        if kind == "h":
-            switch = xsr if name == "R" else switches[name]
-            y_device = switch.tall[2][3] - 0.3
-        else:
-            y_device = y_mir if name == "R" else y_mir + 0.4
-        via(cell, x_device, y, "met2", "met3")
-        via(cell, x_device, y_device, "met1", "met3")
-        wire(cell, "met3", x_device, y_device, x_device, y)
-        risers.append(x_device)
+    for side, nets in joins.items():
+        shapes = ends[side]
+        for net in nets:
+            first, second, device = net
+            if net not in routed[side]:
+                rect(cell, "met1", shapes[first][0], shapes[first][1], shapes[second][2], shapes[first][3])
+                continue
+            if side == "top":
+                y = y_above + above[net] * TRACK
+            else:
+                y = y_track0 + below[net] * TRACK
+            for pad in (first, second):
+                if pad is None:
+                    continue
+                x_pad = (shapes[pad][0] + shapes[pad][2]) / 2
+                edge = shapes[pad][1] + 0.3 if side == "bottom" else shapes[pad][3] - 0.3
+                wire(cell, "met1", x_pad, y, x_pad, edge)
+                via(cell, x_pad, y, "met1", "met2")
+            left, right = span(net)
+            wire(cell, "met2", left, y, right, y)
+            if device:
+                x_device, y_device = device
+                via(cell, x_device, y, "met2", "met3")
+                via(cell, x_device, y_device, "met1", "met3")
+                wire(cell, "met3", x_device, y_device, x_device, y)
+                risers.append(x_device)
     risers.sort()
     assert min(b - a for a, b in zip(risers, risers[1:])) > 0.8, "met3 risers too close"
+
+    # Tie both ends of each dummy resistor to the ring through li
+    for k, name in enumerate(order):
+        if name == "D":
+            centre = (ends["bottom"][k][0] + ends["bottom"][k][2]) / 2
+            rect(cell, "li", centre - 0.345, res.box[1] + 0.125, centre + 0.345, ends["bottom"][k][3])
+            rect(cell, "li", centre - 0.345, ends["top"][k][1], centre + 0.345, res.box[3] - 0.125)
 
     # Run the cascode drains and MT's drain down to their buses, and the sink gates to IB
     for name, placed in cascodes.items():
@@ -256,11 +277,14 @@ def mirror(param):
         wire(cell, "met1", x, y_bus["IB"], x, y_sink - 0.6)
         via(cell, x, y_bus["IB"], "met1", "met2")
 
-    # Place the pins on the bottom edge, G in the middle under the gate line
-    x_g = unit["T"].x - 0.6
-    pins = {"PDB": mpd.x, "G": x_g, "PROBE": x_g + 3.4, "IB": x_g + 6.6, "PDBUF": x_pdbuf}
+    # Place the pins on the bottom edge, the outputs under the centre of the row and G in the middle
+    # of the edge, where it leaves the gate line straight down
+    right = max(res.box[2], mrd.box[2]) + 1.5
+    x_g = (right + spine) / 2
+    x_centre = unit["T"].x - 0.6
+    pins = {"PDB": mpd.x, "G": x_g, "PROBE": x_centre + 3.4, "IB": x_centre + 6.6, "PDBUF": x_pdbuf}
     for k, name in enumerate(["TOP", "B", "A"]):
-        pins[name] = x_g - 3.4 * (k + 1)
+        pins[name] = x_centre - 3.4 * k
     for name in BUSES:
         riser = [x_ib] if name == "IB" else [cascodes[unit_name].strips[1] for unit_name, net in OUTPUT.items() if net == name]
         xs = riser + (sink_gates if name == "IB" else [])
@@ -282,17 +306,15 @@ def mirror(param):
         label(cell, "met3", name, x, y_pad / 2)
 
     # Run the supply spines up the edges, GND to the NMOS rings and the resistor ring
-    right = max(res.box[2], mrd.box[2]) + 1.5
-    top = res.box[3]
     rect(cell, "met3", 0, 0, spine, y_vdd + 1.0)
     label(cell, "met3", "VDD", spine / 2, y_pad / 2)
-    rect(cell, "met3", right, 0, right + spine, top)
+    rect(cell, "met3", right, 0, right + spine, res.y + 1.0)
     label(cell, "met3", "GND", right + spine / 2, y_pad / 2)
     rect(cell, "met1", mrd.rings[1], y_sink - 0.15, right + spine / 2, y_sink + 0.15)
     via(cell, right + spine / 2, y_sink, "met1", "met3", 2)
-    ring = res.top[0]
-    rect(cell, "met1", ring[0], ring[1], right + spine / 2, ring[3])
-    via(cell, right + spine / 2, (ring[1] + ring[3]) / 2, "met1", "met3")
+    side = max(res.tall, key=lambda shape: shape[3] - shape[1])
+    rect(cell, "met1", side[0], res.y - 0.5, right + spine / 2, res.y + 0.5)
+    via(cell, right + spine / 2, res.y, "met1", "met3", 2)
 
     # Keep the pads 2 um apart along the edge
     edges = sorted([(x - 0.6, x + 0.6) for x in pins.values()] + [(0, spine), (right, right + spine)])
