@@ -4,8 +4,8 @@ import gdstk
 
 from draw import Placed, gates, generate, label, rect, sizes, strap, via, wire, write
 
-# Mirror row, left to right, with a dummy at each end: the full units in a common centroid about
-# the two half units, and the same order for the switches, cascodes and degeneration groups
+# Mirror row, left to right, with a dummy at each end. The full units form a common centroid about
+# the two half units, and the switches and cascodes follow the same order.
 ROW = ["D", "A1", "B1", "O1", "P", "T", "O2", "B2", "A2", "D"]
 # Degeneration period, each half unit taking two places
 PERIOD = ["A1", "B1", "O1", "P", "T", "T", "P", "O2", "B2", "A2"]
@@ -13,7 +13,7 @@ OUTPUT = {"A1": "A", "A2": "A", "B1": "B", "B2": "B", "O1": "TOP", "O2": "TOP", 
 HALF = {"P", "T"}
 DEGENERATION = 4
 REPLICA = 32
-# Output buses under the cascodes, from the top; IB comes first because its riser is on met2
+# Output buses under the cascodes, from the top. IB comes first, because MT's drain drops to it on met2.
 BUSES = ["IB", "A", "B", "TOP", "PROBE"]
 TRACK = 1.0
 
@@ -23,8 +23,8 @@ def mirror(param):
     lvt, rvt = "pfet_01v8_lvt", "pfet_01v8"
     w_half = param["w_mir"] / 2
     # Every mirror finger is a half unit, so that the full and half units share rings at one height.
-    # Every gate is contacted on one side only: G's side for the mirrors, to keep G's poly short, and
-    # the side away from the drain's exit for the switches and cascodes.
+    # Every gate is contacted on one side only, on G's side for the mirrors to keep G's poly short, and
+    # away from the drain's exit for the switches and cascodes.
     row_resistors = DEGENERATION * sum(2 if name in HALF else 1 for name in ROW if name != "D")
     devices = {
         "mir": (lvt, dict(w=w_half, l=param["l_mir"], nf=2, topc=0, **ring)),
@@ -187,8 +187,8 @@ def mirror(param):
     x_res = x_mid - (pad_x[1] + pad_x[row_resistors]) / 2
     pad_x = [x_res + x for x in pad_x]
 
-    # Chain each unit's resistors from left to right, joining top and bottom ends in turn; the
-    # ends of a chain leave at the bottom for the switch drain and the mirror source
+    # Chain each unit's resistors from left to right, joining top and bottom ends in turn, so that
+    # both ends of a chain leave at the bottom for the switch drain and the mirror source
     joins = {"top": [], "bottom": []}
     for name, members in groups.items():
         for j in range(len(members) - 1):
