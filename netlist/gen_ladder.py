@@ -49,19 +49,6 @@ GROUP_REASONS = {
 }
 DIFFUSION = 0.29
 
-# Wire loads, 0.1 fF per um of estimated route
-WIRE_CAP = 0.1e-15
-WIRES = {
-    "TOP": (80, "from the output mirror to the top of the string"),
-    "VREF": (150, "from the tree output to the macro pin"),
-    "tap": (25, "from the string to a first-level switch"),
-    "level1": (10, "between switch levels 1 and 2"),
-    "level2": (20, "between switch levels 2 and 3"),
-    "level3": (40, "between switch levels 3 and 4"),
-    "level4": (80, "between switch levels 4 and 5"),
-    "bit": (160, "across the full width of the tree"),
-}
-
 
 def resistance(length, width=WIDTH, temp=TEMP):
     body_width = width - BODY_NARROWING
@@ -90,12 +77,6 @@ def mosfet(name, kind, drain, gate, source, bulk):
         f"w={number(width)} l={number(length)} ad={area} as={area} "
         f"pd={perimeter} ps={perimeter} $ {reason}"
     )
-
-
-def wire(net, kind):
-    length, where = WIRES[kind]
-    farads = length * WIRE_CAP
-    return f"Cwire_{net} {net} GND {number(farads * 1e15)}f $ {length} um"
 
 
 def comment(text, width=100):
@@ -194,22 +175,9 @@ def main():
                 lines.append(mosfet(f"{name}_n", "switch_n", output, on, source, "GND"))
                 lines.append(mosfet(f"{name}_p", "switch_p", output, off, source, "VDD"))
 
-    # Write the clamp and the wire loads
+    # Write the clamp
     lines += ["", "* Power-down clamp", comment(GROUP_REASONS["clamp"])]
     lines.append(mosfet("clamp", "clamp", "VREF", "PD", "GND", "GND"))
-
-    lines += ["", "* Estimated wire loads, 0.1 fF per um of route"]
-    lines += [f"* {kind}: {length} um {where}" for kind, (length, where) in WIRES.items()]
-    lines.append(wire("TOP", "TOP"))
-    lines.append(wire("VREF", "VREF"))
-    for index in range(TAPS - 1):
-        lines.append(wire(tap(index), "tap"))
-    for level in range(1, BITS):
-        for index in range(TAPS >> level):
-            lines.append(wire(node(level, index), f"level{level}"))
-    for bit in range(BITS):
-        lines.append(wire(f"T{bit}", "bit"))
-        lines.append(wire(f"T{bit}_b", "bit"))
 
     lines += ["", ".ends ladder", ""]
 
