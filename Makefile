@@ -21,7 +21,7 @@ ladder:
 	$(PYTHON) netlist/gen_ladder.py
 
 # Drawn blocks from the device generators, four at a time, then DRC, LVS and extraction
-LEAVES = qarray ota
+LEAVES = qarray ota ladder
 
 gds:
 	$(MAKE) -j4 $(LEAVES:%=leaf-%)
