@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from itertools import permutations
 from pathlib import Path
 
 import gdstk
@@ -54,7 +55,10 @@ def pads(cell):
 
 
 def order_tracks(stubs):
-    """Top-to-bottom order of the channel's tracks, so that no upper stub crosses a lower stub of another net."""
+    """Top-to-bottom order of the channel's tracks, so that no upper stub crosses a lower stub of another net.
+
+    Returns None where the stubs cross in a cycle, which no order of whole tracks can serve.
+    """
     above = {net: set() for net in {stub[0] for stub in stubs}}
     for net, side, x0, x1 in stubs:
         for other, other_side, u0, u1 in stubs:
@@ -65,12 +69,51 @@ def order_tracks(stubs):
         free = sorted(net for net in above if net not in placed and not any(
             net in above[other] for other in above if other not in placed))
         if not free:
-            raise SystemExit("channel: the stubs cross in a cycle; move a block along its row")
+            return None
         # Supplies go to the edges of the channel, signals between them
         net = free[0] if "VDD" not in free else "VDD"
         order.append(net)
         placed.add(net)
     return order
+
+
+def arrange(blocks, nets, lower_order, upper_order):
+    """Places of both rows, the channel pads by net and the track order, or None."""
+    lower, x = {}, 0.0
+    for name in lower_order:
+        (x0, _), (x1, y1) = blocks[name].bounding_box()
+        lower[name] = (x - x0, -y1)
+        x += x1 - x0 + GAP
+
+    # Put the mirror's G pad over the amplifier's, and the other upper block beside the mirror
+    mirror_pads, ota_pads = pads(blocks["mirror"]), pads(blocks["ota"])
+    g_ota = lower["ota"][0] + (ota_pads["G"][0] + ota_pads["G"][2]) / 2
+    mirror_x = g_ota - (mirror_pads["G"][0] + mirror_pads["G"][2]) / 2
+    (m0, _), (m1, _) = blocks["mirror"].bounding_box()
+    (l0, _), (l1, _) = blocks["ladder"].bounding_box()
+    upper = {"mirror": [mirror_x, None]}
+    if upper_order[0] == "mirror":
+        upper["ladder"] = [mirror_x + m1 + GAP - l0, None]
+    else:
+        upper["ladder"] = [mirror_x + m0 - GAP - l1, None]
+
+    # Collect the pads that face the channel, by net
+    stubs, points = [], {}
+    for row, placed in (("lower", lower), ("upper", upper)):
+        for name, (dx, _) in placed.items():
+            for port, (x0, y0, x1, y1) in pads(blocks[name]).items():
+                net = nets[name][port]
+                if net in EDGE_PINS:
+                    continue
+                stubs.append((net, row, dx + x0, dx + x1))
+                points.setdefault(net, []).append((row, name, port, dx + x0, dx + x1))
+    order = order_tracks(stubs)
+    if order is None:
+        return None
+    lefts = [x for x, _ in lower.values()] + [x for x, _ in upper.values()]
+    rights = [lower[name][0] + blocks[name].bounding_box()[1][0] for name in lower]
+    rights += [upper[name][0] + blocks[name].bounding_box()[1][0] for name in upper]
+    return max(rights) - min(lefts), lower, upper, points, order
 
 
 def main():
@@ -86,35 +129,18 @@ def main():
     top = gdstk.Cell("wakeref")
     library.add(top)
 
-    # Place the lower row with its top edges level at zero, the upper row above the channel later
-    lower, x = {}, 0.0
-    for name in LOWER:
-        (x0, _), (x1, y1) = blocks[name].bounding_box()
-        lower[name] = (x - x0, -y1)
-        x += x1 - x0 + GAP
+    # Take the shortest arrangement of the rows whose channel can be wired by whole tracks
+    found = []
+    for upper_order in (UPPER, UPPER[::-1]):
+        for lower_order in permutations(LOWER):
+            arranged = arrange(blocks, nets, list(lower_order), list(upper_order))
+            if arranged:
+                found.append(arranged)
+    if not found:
+        raise SystemExit("channel: every arrangement of the rows crosses stubs in a cycle")
+    width, lower, upper, points, order = min(found, key=lambda arranged: arranged[0])
 
-    # Put the amplifier's G pad under the mirror's G pad
-    mirror_pads, ota_pads = pads(blocks["mirror"]), pads(blocks["ota"])
-    (m0, _), (m1, m_top) = blocks["mirror"].bounding_box()
-    g_ota = lower["ota"][0] + (ota_pads["G"][0] + ota_pads["G"][2]) / 2
-    g_mirror = (mirror_pads["G"][0] + mirror_pads["G"][2]) / 2
-    upper = {"mirror": [g_ota - g_mirror, None]}
-    (l0, _), (l1, _) = blocks["ladder"].bounding_box()
-    upper["ladder"] = [g_ota - g_mirror + m1 + GAP - l0, None]
-
-    # Collect the pads that face the channel, by net
-    stubs, points = [], {}
-    for row, placed in (("lower", lower), ("upper", upper)):
-        for name, (dx, _) in placed.items():
-            for port, (x0, y0, x1, y1) in pads(blocks[name]).items():
-                net = nets[name][port]
-                if net in EDGE_PINS:
-                    continue
-                stubs.append((net, row, dx + x0, dx + x1))
-                points.setdefault(net, []).append((row, name, port, dx + x0, dx + x1))
-
-    # Order the tracks and size the channel
-    order = order_tracks(stubs)
+    # Size the channel
     widths = {net: RAIL if net in SUPPLIES else TRACK for net in order}
     height = SPACE + sum(widths[net] + SPACE for net in order) + SPACE
     y, tracks = height, {}
