@@ -234,3 +234,27 @@ The narrow degeneration did not lower the gain margin, because each unit is now 
 ## Lengths from the wrong model card
 
 The first move sized each unit from the contact and sheet figures in the kit's own card of each width-named device (`sky130_fd_pr__res_high_po_0p69.model.spice` and the others under libs.ref). Those figures differ from the library that the benches load, in which each width-named device is the generic res_high_po at its width. R1 came out 3.4 % low and each ladder unit 2.7 % high, so VREF at code 16 rose to 648 mV at tt, and the trim ran out of codes. The lengths now come from the generic formula, which is the device that is simulated.
+
+## Gain margin with the drawn mirror
+
+With the mirror drawn and extracted, the gain margin at ff fell from 11.8 dB to 10.4 dB, and to 10.19 dB in the worst of 30 mismatch samples, against the own target of 10 dB. Two parts of the mirror's wiring took it. Each cascode sits in its own n-well on its own source, and each well adds about 17 fF to ground at the cascode's source. Runs with only the well capacitors of the extracted mirror kept gave 10.0 dB. G carries 33 fF, 16 fF of it to VDD through the gate poly over the well, where the old estimate was 12 fF.
+
+A larger Rz alone lowered the margin (10.34 dB at 3.6/gm6, 10.11 dB at 4.2/gm6), and a larger node-A capacitor of 0.8 to 1.0 pF added only 0.1 dB. Cc and CF went from 0.7 pF to 0.9 pF together, so the supply feedforward keeps its ratio to Cc, and Rz went from 38.1 kohm to 4/gm6 (48.0 kohm). The gain margin at ff is then 11.91 dB, and 11.47 dB in the worst of 30 samples, and the amplifier's unity-gain frequency into the mirror rises from 12.4 MHz to 16.1 MHz. Wake-up at ss (2.64 us), PSRR at 10 kHz at ss (53.7 dB) and the supply step (4.4 mV) stayed where they were (signoff sim of the loop, wake, psrr and supply_step benches with every block extracted).
+
+## Layout failures of the blocks
+
+- In `otabias` the GND riser on met3 was narrower than the via pads on it, and the pad stopped short of the pin pad, which left notches under the met3 spacing. The risers are now 0.6 um wide and cover the pads.
+- In `startup` a met1 stub that tied the well of MCS to VDD between its source and drain strips broke the met1 spacing at 0.5 um length. The well now takes VDD on li from the ring of MC0.
+- In `mirror` the diode tie of MRC left a 0.03 um met1 notch beside its gate bar. The drain-to-gate tie is drawn in one piece with the VCAS stub. Switch drains ran on met1 into the resistor pads' channel, so they now rise on met3.
+- In `ladder` the end caps of met1 wires past the gate bars reached the diffusion strips. The gate stubs are drawn as rectangles flush with the bar. Contacts on all four sides of the resistor array's guard ring overlapped at its corners, so the array takes ring contacts on its left and right sides only.
+- Magic extracts the ladder units at l = 3.74 um against the drawn 3.735 um, so the extracted steps read about 0.1 % high. LVS accepts it, and the trim takes it up.
+
+## The top cell's channel
+
+The top cell joins the blocks through one channel between its two rows, one met4 track a net and met3 stubs from the pads. With the rows in a fixed order, an upper stub and a lower stub of two nets overlapped in both directions, so no order of whole tracks could serve. The top script now tries both orders of the upper row and every order of the lower row with the amplifier's G under the mirror's G, and keeps the narrowest arrangement whose stubs can be ordered.
+
+## Rows on the blocks alone
+
+The first start-up row held VBP at VDD less 0.6 V and asked where the sink on G fell under 10 nA. At ff it never did, because the fixed VBP over-biased the comparator's tail. The bench now puts the amplifier's bias diode on VBP, as in the macro, and the row asks where the sink falls under its 100 nA bleed, between 0.652 V (ss) and 0.777 V (ff) with A at 0.6 V.
+
+The first ladder row divided each step by the drawn 2.616 mV (568.6 ohm at 4.6 uA). The resistor corners and the temperature move the unit to 2.93 mV at ss and 2.34 mV at ff, so that row failed with a healthy ladder. The row now divides each step by the string's own mean unit drop.
