@@ -283,10 +283,49 @@ Found sound by the review: every crossing with a figure in every cell, wake-up f
 
 The amplifier's offset was then found to leave one of the 30 fixed-seed samples of the trim rows (sample 26) beyond the trim's reach once the added instances had moved the draws, and the pair and load were enlarged for it (design notes). A later change of the netlist can move the draws again, so the untrimmed sigma, not one sample, is the figure to watch.
 
+The whole macro was then drawn: every block by its own layout script and the top cell by a script that places the blocks in two rows and joins them through one channel. The findings of that work, numbered 36 to 40, come from the sign-off runs of revision ee7f4b1 (``signoff run`` of ``signoff/wakeref.toml``, ``signoff/core.toml`` and ``signoff/macro.toml``), with every block extracted, unless a run is named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - With the mirror extracted, the gain margin at ff fell from 11.8 dB to 10.4 dB, and to 10.19 dB over 30 samples, against the 10 dB target. The cascodes' own n-wells put about 17 fF each on the cascode sources, and G carries 33 fF against the 12 fF of the old estimate.
+     - major
+     - Cc and CF of 0.9 pF and Rz at 4/gm6. The gain margin is 11.91 dB at ff and 11.06 dB in the worst of 30 samples (ss), and the amplifier's unity-gain frequency into the mirror rose from 12.4 to 16.1 MHz.
+     - Own rows loop_gm and loop_gm_mismatch, the core row ota_ugf, ``make poles``.
+   * - 37
+     - The first move to the width-named resistors took its lengths from the kit's own cards of those devices, which the benches do not load. VREF at code 16 rose to 648 mV at tt and the trim ran out of codes.
+     - major
+     - The lengths come from the generic res_high_po formula, which is the device that the library simulates at each width.
+     - trim_error and vref_trimmed.
+   * - 38
+     - PSRR at 10 kHz at ss fell from 56.1 dB to 53.7 dB with the ladder extracted (52.6 dB over 30 samples, against 40 dB and the 43 dB target). The path was not traced to a device.
+     - minor
+     - None needed. The margin to both limits is above 9 dB.
+     - psrr_10k and psrr_10k_mismatch.
+   * - 39
+     - The supply step grew from 3.2 mV to 4.4 mV with every block extracted.
+     - minor
+     - None needed against the 8 mV target.
+     - Own row supply_step.
+   * - 40
+     - The first rows on the start-up and the ladder alone failed with healthy blocks, the one by a fixed VBP that over-biased the comparator at ff, the other by a fixed step that the resistor corners move by 12 %.
+     - minor
+     - The start-up bench biases VBP through the amplifier's bias diode, and the ladder row divides each step by the string's own mean unit.
+     - Rows startup_release and ladder_step16 of ``signoff/core.toml``.
+
+The whole extracted macro, with the wiring between the blocks (2716 fF of extracted wiring in all), wakes from PD in 1.83, 2.58 and 1.36 us at tt, ss and ff. That is 0.06 to 0.26 us sooner than the wake row of the macro with each block extracted on its own (1.98, 2.64 and 1.62 us). The difference was not traced.
+
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the sign-off runs of revision 77729e5 (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), on the extracted core.
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project. The copy is rebuilt where the patch touches the layout, and only the row named is simulated. The faults check passes when that row fails on the copy and passes on the design. The first lines of each patch say that it is a deliberate test bug and give its figures. The figures below are from the faults checks of the sign-off runs of revision ee7f4b1 (``signoff run signoff/wakeref.toml`` and ``signoff run signoff/core.toml``), with every block drawn and extracted. The R1 fault patches the layout script of ``bgres`` as well as its netlist, so the extracted block carries it.
 
 .. list-table::
    :header-rows: 1
@@ -299,26 +338,26 @@ Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to 
    * - One Q2 unit left out of the hand-typed list of the layout script, so the array is 1:7
      - ``layout_missing_q2.patch``
      - qarray_dvbe
-     - 50.94 to 50.98 mV at tt, ss and ff (52.5 to 56.5 mV)
-   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.175 pF
+     - 50.96, 50.98 and 50.94 mV at tt, ss and ff (52.5 to 56.5 mV)
+   * - Miller capacitor drawn and netlisted at a quarter of its area, 0.225 pF
      - ``miller_cap_quarter.patch``
      - loop_pm
-     - 38.1, 48.6 and 26.3 degrees at tt, ss and ff (at least 50)
+     - 46.4, 56.3 and 35.3 degrees at tt, ss and ff (at least 50)
    * - R1 instanced at the unit length of R2, so R2/R1 is 10.0 and the model's R1 moves by 7.1 %
      - ``r1_length_of_r2.patch``
      - tc
-     - 104.6, 103.1 and 106.5 ppm/C at tt, ss and ff (at most 70)
+     - 102.2, 100.3 and 104.4 ppm/C at tt, ss and ff (at most 70)
    * - Trim code formula with its ratio upside down, V16/0.6 instead of 0.6/V16
      - ``trim_ratio_inverted.patch``
      - vref_trimmed
-     - 9.44, 15.60 and 5.00 mV at tt, ss and ff (±2 mV)
+     - 10.09, 21.99 and −0.09 mV at tt, ss and ff (±2 mV); at ff V16 lies within half a step of 0.6 V, so the code stays at 16
 
-A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at 3/gm6 and at a tenth of its length, the extracted core still had 70.0, 72.6 and 68.9 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy, on an intermediate revision of the margins), because the crossover lies far below gm6/Cc, so the right half-plane zero costs only a few degrees. The R1 fault leaves the trimmed VREF at 27 C near 0.6 V (600.8, 599.2 and 598.9 mV at codes 22, 20 and 22 in the fault run's tc sweep), because the trim absorbs the fall of V16, which is why it is aimed at tc.
+A nulling resistor below 1/gm of the second stage was the first candidate for the loop fault, and loop_pm does not catch it. With Rz at 3/gm6 and at a tenth of its length, the extracted core still had 70.0, 72.6 and 68.9 degrees at tt, ss and ff (``signoff sim signoff/wakeref.toml loop`` at each corner on a patched copy, on an intermediate revision of the margins), because the crossover lies far below gm6/Cc, so the right half-plane zero costs only a few degrees. The R1 fault leaves the trimmed VREF at 27 C near 0.6 V (600.8, 599.2 and 598.9 mV at codes 22, 20 and 22 in the fault run's tc sweep of revision 6c20ab0, codes 22, 19 and 23 in that of revision ee7f4b1), because the trim absorbs the fall of V16, which is why it is aimed at tc.
 
 Loop poles and zeros
 --------------------
 
-``make poles`` runs the loop bench at each corner through ``signoff sim``, so the amplifier and the pnp array are the extracted layout (capacitance only) and the other blocks are schematic, and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the worst over every pass of its phase through an odd multiple of −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.2 dB and 0.9 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16, revision 77729e5.
+``make poles`` runs the loop bench at each corner through ``signoff sim``, with every block the extracted layout (capacitance only), and then fits the results with ``python3 -m wakeref.loopfit``. The open-loop figures come from the return ratio found by double injection; the gain margin is the worst over every pass of its phase through an odd multiple of −180 degrees. The closed-loop poles and zeros are a vector fit, with stable poles, of the impedance at G with the loop closed (the bench's current injection); the fit stays within 0.12 dB and 0.7 degrees of the simulated points from 10 Hz to 100 MHz. A pair is given by its natural frequency and Q. 2 pF on VREF, code 16, revision ee7f4b1.
 
 .. list-table::
    :header-rows: 1
@@ -333,27 +372,27 @@ Loop poles and zeros
      - Zeros at G
    * - tt, 1.8 V, 27 C
      - 63.3 dB
-     - 2.34 MHz
-     - 82.7 deg
-     - 8.02 MHz
-     - 12.8 dB
-     - 3.40 MHz; pair 26.8 MHz Q 0.84
-     - 119 kHz; 23.3 MHz
+     - 1.92 MHz
+     - 90.9 deg
+     - 7.97 MHz
+     - 12.1 dB
+     - 2.05 MHz; pair 18.9 MHz Q 0.94
+     - 100 kHz; 9.03 MHz
    * - ss, 1.62 V, 0 C
-     - 62.7 dB
-     - 2.07 MHz
-     - 87.4 deg
-     - 8.11 MHz
-     - 13.9 dB
-     - 2.58 MHz; pair 23.5 MHz Q 0.98
-     - 106 kHz; 16.2 MHz
+     - 62.6 dB
+     - 1.72 MHz
+     - 95.5 deg
+     - 8.22 MHz
+     - 12.4 dB
+     - 1.60 MHz; pair 18.0 MHz Q 1.09
+     - 89 kHz; 7.70 MHz
    * - ff, 1.98 V, 110 C
      - 62.1 dB
-     - 2.32 MHz
-     - 76.9 deg
-     - 6.96 MHz
-     - 11.6 dB
-     - pair 4.58 MHz Q 0.57; pair 27.0 MHz Q 0.73
-     - 145 kHz; 7.28 MHz; 20.2 MHz
+     - 1.88 MHz
+     - 84.6 deg
+     - 6.74 MHz
+     - 11.9 dB
+     - 2.57 MHz; pair 20.1 MHz Q 0.76
+     - 121 kHz; 13.4 MHz
 
-The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. Every closed-loop pair has a Q under 1. Rz is four 0.69 um units of 9.5 kohm (3/gm6, 38.1 kohm, by the sizing at 4.5 uA) against Cc of 0.7 pF, with CF of 0.7 pF on D1 and 0.6 pF on node A. Before the changes of the mirror's headroom, with Cc of 0.5 pF, Rz at 2.15/gm6, 0.4 pF on node A and a 120 um2 pair, the table read 84.3, 88.1 and 80.4 degrees and 11.7, 12.7 and 10.8 dB, with the crossover at 3.0 to 3.3 MHz. Before the changes of the margins, with Cc of 0.34 pF, Rz at 3/gm6, a 4 um regular-Vt load and MN6, it read 77.8, 83.1 and 72.8 degrees and 7.9, 9.5 and 7.0 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
+The zeros at G are those of the impedance seen there with the loop closed; they are not zeros of the return ratio. The closed-loop pair at ss has a Q of 1.09, the others under 1. Rz is four 0.69 um units of 12.0 kohm (4/gm6, 48.0 kohm, by the sizing at 4.5 uA) against Cc of 0.9 pF, with CF of 0.9 pF on D1 and 0.6 pF on node A. With the amplifier and the pnp array extracted and the other blocks schematic (revision 77729e5), with Cc and CF of 0.7 pF and Rz at 3.17/gm6, the table read 82.7, 87.4 and 76.9 degrees and 12.8, 13.9 and 11.6 dB, with the crossover at 2.1 to 2.3 MHz. With every block drawn and those values, the gain margin at ff fell to 10.4 dB (design notes). Before the changes of the mirror's headroom, with Cc of 0.5 pF, Rz at 2.15/gm6, 0.4 pF on node A and a 120 um2 pair, the table read 84.3, 88.1 and 80.4 degrees and 11.7, 12.7 and 10.8 dB, with the crossover at 3.0 to 3.3 MHz. Before the changes of the margins, with Cc of 0.34 pF, Rz at 3/gm6, a 4 um regular-Vt load and MN6, it read 77.8, 83.1 and 72.8 degrees and 7.9, 9.5 and 7.0 dB. The first cut, with 6 um mirror units and Rz at 2/gm6, had 58.7 degrees and 3.4 dB at ff and a closed-loop pair of Q 2.6; the design notes give the cause.
