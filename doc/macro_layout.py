@@ -33,5 +33,5 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 view.zoom_fit()
-view.save_image(str(PNG), 1400, 700)
+view.save_image(str(PNG), 1200, 900)
 print("wrote", PNG)

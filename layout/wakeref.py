@@ -170,7 +170,8 @@ def main():
             rect(top, "met3", x0, min(edge, centre), x1, max(edge, centre))
             via(top, middle, centre, "met3", "met4", 2 if x1 - x0 >= 2.0 else 1)
             xs.append(middle)
-        start = left if net in SUPPLIES + ("PD",) else min(xs)
+        # Reach the macro's left edge, which the widest rail sets, from each edge net's track
+        start = left - RAIL / 2 + widths[net] / 2 if net in SUPPLIES + ("PD",) else min(xs)
         wire(top, "met4", start, centre, max(xs), centre, widths[net])
         if net in SUPPLIES + ("PD",):
             label(top, "met4", net, left + 0.5, centre)

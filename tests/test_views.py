@@ -38,3 +38,13 @@ def test_lef_pins_follow_the_subcircuit():
     assert pins == subcircuit_ports()
     assert uses["VDD"] == "POWER"
     assert uses["GND"] == "GROUND"
+
+
+def test_lef_pins_reach_the_edge():
+    text = LEF.read_text()
+    width, height = map(float, re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M).groups())
+    for name, body in re.findall(r"^\s*PIN (\w+)$(.*?)^\s*END \1$", text, re.M | re.S):
+        boxes = [tuple(map(float, box)) for box in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)]
+        touching = [box for box in boxes if box[0] <= 0 or box[1] <= 0 or box[2] >= width or box[3] >= height]
+        print(f"views: pin {name} has {len(boxes)} shapes, {len(touching)} on the {width} x {height} um outline")
+        assert touching, f"pin {name} does not reach the macro's edge"
