@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import LAYER, generate, label, place, rect, sizes, top_plate, via, wire, write
+from draw import end_pads, generate, label, place, rect, sizes, top_plate, via, wire, write
 
 PITCH = 0.8
 GAP = 0.4
@@ -12,15 +12,6 @@ GAP = 0.4
 LEFT = "Dababababab"
 CENTRE = "D1D"
 RIGHT = LEFT[::-1]
-
-
-def pads(reference):
-    """First-metal end pads of a placed resistor array, as (top, bottom) lists sorted by x."""
-    top, bottom = [], []
-    for polygon in reference.get_polygons(layer=LAYER["met1"], datatype=20):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        (top if y0 > reference.origin[1] else bottom).append((x0, y0, x1, y1))
-    return sorted(top), sorted(bottom)
 
 
 def tie(cell, pad, ring_y):
@@ -49,7 +40,7 @@ def bgres(param):
     for name, roles in (("r2", LEFT), ("r1", CENTRE), ("r2", RIGHT)):
         (x0, _), (x1, y1) = cells[name].bounding_box()
         reference = place(cell, cells[name], left, y1)
-        top, bottom = pads(reference)
+        top, bottom = end_pads(reference)
         for role, upper, lower in zip(roles, top, bottom):
             strips.append(dict(role=role, top=upper, bottom=lower, ring=ring_low[name],
                                x=(upper[0] + upper[2]) / 2))

@@ -144,6 +144,15 @@ class Placed:
             rect(parent, "met1", min(shape[0], bar[2] - 0.3), bar[1], max(shape[2], bar[0] + 0.3), shape[1] + 0.3)
 
 
+def end_pads(reference):
+    """First-metal end pads of a placed resistor array, as (top, bottom) lists sorted by x."""
+    top, bottom = [], []
+    for polygon in reference.get_polygons(layer=LAYER["met1"], datatype=20):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        (top if y0 > reference.origin[1] else bottom).append((x0, y0, x1, y1))
+    return sorted(top), sorted(bottom)
+
+
 def strap(cell, y, xs, extra=()):
     """Second-metal bar at height y, with a first-metal via at each x."""
     wire(cell, "met2", min([*xs, *extra]), y, max([*xs, *extra]), y)

@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import LAYER, generate, label, place, rect, sizes, via, wire, write
+from draw import LAYER, end_pads, generate, label, place, rect, sizes, via, wire, write
 
 PITCH = 0.8
 # NMOS units left to right: D dummy, a diode on IB, b sink from VBP
@@ -47,13 +47,6 @@ class Unit:
         rect(cell, "li", self.x - 0.3, self.ring_low, self.x + 0.3, (self.source[1] + self.source[3]) / 2)
 
 
-def pads(reference):
-    top, bottom = [], []
-    for polygon in reference.get_polygons(layer=LAYER["met1"], datatype=20):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        (top if y0 > reference.origin[1] else bottom).append((x0, y0, x1, y1))
-    return sorted(top), sorted(bottom)
-
 
 def otabias(param):
     units = 64
@@ -68,7 +61,7 @@ def otabias(param):
 
     # Resistor floor on top, its ends one dummy each
     rb = place(cell, cells["rb"], 0, 0)
-    top, bottom = pads(rb)
+    top, bottom = end_pads(rb)
     ring = cells["rb"].bounding_box()[1][1] - 0.13
     centre = rb.origin[1]
     for pad in (top[0], top[-1], bottom[0], bottom[-1]):

@@ -715,7 +715,7 @@ def layout_lines(lef, runs, out):
     lines += ["", "The area of each block is the LVS figure of its own sign-off run "
               f"({', '.join(f'`{shown(run)}`' for run in runs)}).", "",
               "| Cell | Area (um2) |", "|---|---|"]
-    lines += [f"| {name} | {area:.0f} |" for name, area in sorted(areas.items(), key=lambda item: item[0] == "wakeref")]
+    lines += [f"| {name} | {area:.0f} |" for name, area in sorted(areas.items(), key=lambda item: (item[0] == "wakeref", item[0]))]
     lines += ["", f"![The whole macro]({link(LAYOUT_PICTURE, out)})", "",
               "*The drawn macro from its GDS (doc/macro_layout.py): the mirror and the ladder above the routing "
               "channel, the pnp array, the core resistors, the amplifier, the start-up and the amplifier bias "
@@ -822,8 +822,7 @@ def document(config, config_path, lines, report, plots, used_sims, revision, run
     elif config.drawn:
         text += ["In every run of the macro, every block is simulated as its Magic extraction (capacitance only), "
                  "and the wiring between the blocks is judged on the whole extracted macro in its own sign-off "
-                 "run. The sign-off tool still labels each row \"on the schematic\" and writes netlist=schematic "
-                 "in values.csv.", ""]
+                 "run.", ""]
     text += ["A stretch row is reported and gates nothing. A settling time of 0 us means that VREF was within "
              "3 mV of its final value before VDD reached 1.62 V.", ""]
 

@@ -34,44 +34,44 @@ The macro is signed off at the corners below. Nominal resistors and capacitors a
 
 ## Electrical characteristics
 
-Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 77729e5. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
+Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 3f0a306. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| VREF error after trim, 27 C, every mismatch sample (`trim_error`) | tt at 27 C, 30 mismatch samples | -1.268 | – | 1.242 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Untrimmed VREF spread, 27 C (reported) (`untrimmed_sigma`, stretch) | tt at 27 C, sigma of 30 mismatch samples | – | 12.86 | – | mV | none | reported | extracted core (qarray, ota), other blocks schematic |
-| VREF error after trim, 27 C, at every corner (`vref_trimmed`) | tt, ss, ff at 27 C | -1.018 | -1.018 | -0.1812 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Whole macro through every mode, final VREF error (`whole_tt`) | tt 27 C | -1.018 | -1.018 | -1.018 | mV | -2 to 2 | met | extracted core (qarray, ota), other blocks schematic |
-| Temperature coefficient, box method, 0 to 110 C, code set at 27 C (`tc`) | tt 27 C, ss 0 C, ff 110 C | 17.94 | 17.94 | 18.85 | ppm/C | at most 70 | met | extracted core (qarray, ota), other blocks schematic |
-| Temperature coefficient at typical (`tc_typical`, stretch) | tt 27 C | 17.94 | 17.94 | 17.94 | ppm/C | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
-| PSRR at 10 kHz (`psrr_10k`) | tt 27 C, ss 0 C, ff 110 C | 55.97 | 58.17 | 58.76 | dB | at least 40 | met | extracted core (qarray, ota), other blocks schematic |
-| PSRR at DC (`psrr_dc`, stretch) | tt 27 C, ss 0 C, ff 110 C | 60.14 | 63.43 | 63.43 | dB | at least 55 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop phase margin, 2 pF load, broken at the amplifier output (`loop_pm`) | tt 27 C, ss 0 C, ff 110 C | 76.92 | 82.74 | 87.36 | deg | at least 50 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final (`wake_pd`) | tt 27 C, ss 0 C, ff 110 C | 1.613 | 1.961 | 2.684 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, to within 3 mV of final (`wake_ramp_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.426 | 1.879 | 2.567 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 ms ramp, to within 3 mV of final (`wake_ramp_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0 | 0 | 0 | us | at most 20 | met | extracted core (qarray, ota), other blocks schematic |
-| Active supply current (`i_active`) | tt 27 C | 30.51 | 30.51 | 30.51 | uA | at most 35 | met | extracted core (qarray, ota), other blocks schematic |
-| Power-down supply current (`i_pd`) | ff 110 C | 3.229 | – | 3.229 | nA | at most 200 | met | extracted core (qarray, ota), other blocks schematic |
-| Verilog-A model against transistors, VREF over 0 to 110 C (`model_track`) | tt 27 C | 0.2302 | 0.2302 | 0.2302 | mV | at most 1 | met | model against the transistors, extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the wake-up run, the level its settling is measured at (`wake_level`) | tt 27 C, ss 0 C, ff 110 C | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the 1 us ramp run, the level its settling is measured at (`ramp_level_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Final mean VREF of the 1 ms ramp run, the level its settling is measured at (`ramp_level_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0.6014 | 0.6042 | 0.6068 | V | 0.55 to 0.65 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final, design target (`wake_pd_fast`) | tt 27 C, ss 0 C, ff 110 C | 1.613 | 1.961 | 2.684 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value after PD falls (`wake_pd_overshoot`) | tt 27 C, ss 0 C, ff 110 C | 0 | 0 | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, design target (`ramp_1us_fast`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.426 | 1.879 | 2.567 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value on a 1 us ramp (`ramp_1us_overshoot`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0 | 0 | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Wake-up from PD falling to within 3 mV of final, every mismatch sample (`wake_pd_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 1.518 | – | 2.759 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value after PD falls, every mismatch sample (`wake_pd_overshoot_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 0 | – | 0.0001 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Start-up from VDD reaching 1.62 V on a 1 us ramp, every mismatch sample (`ramp_1us_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 1.361 | – | 2.654 | us | at most 4 | met | extracted core (qarray, ota), other blocks schematic |
-| Peak of VREF above its final value on a 1 us ramp, every mismatch sample (`ramp_1us_overshoot_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 0 | – | 0 | mV | at most 3 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop gain margin, 2 pF load, worst pass of the phase through -180 degrees (`loop_gm`) | tt 27 C, ss 0 C, ff 110 C | 11.64 | 12.75 | 13.88 | dB | at least 10 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop phase margin, design target (`loop_pm_margin`) | tt 27 C, ss 0 C, ff 110 C | 76.92 | 82.74 | 87.36 | deg | at least 60 | met | extracted core (qarray, ota), other blocks schematic |
-| PSRR at 10 kHz, every mismatch sample, design target (`psrr_10k_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 53.56 | – | 59.57 | dB | at least 43 | met | extracted core (qarray, ota), other blocks schematic |
-| Reference loop gain margin, every mismatch sample, design target (`loop_gm_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 11.46 | – | 14.35 | dB | at least 10 | met | extracted core (qarray, ota), other blocks schematic |
-| Largest VREF excursion on a 0.18 V supply step in 1 us, up and back, within 1.62 to 1.98 V (`supply_step`) | tt 27 C, ss 0 C, ff 110 C | 2.644 | 2.719 | 3.218 | mV | at most 8 | met | extracted core (qarray, ota), other blocks schematic |
-| Active supply current, design target (`i_active_margin`) | tt 27 C | 30.51 | 30.51 | 30.51 | uA | at most 31.5 | met | extracted core (qarray, ota), other blocks schematic |
+| VREF error after trim, 27 C, every mismatch sample (`trim_error`) | tt at 27 C, 30 mismatch samples | -1.339 | – | 1.279 | mV | -2 to 2 | met | every block extracted |
+| Untrimmed VREF spread, 27 C (reported) (`untrimmed_sigma`, stretch) | tt at 27 C, sigma of 30 mismatch samples | – | 12.92 | – | mV | none | reported | every block extracted |
+| VREF error after trim, 27 C, at every corner (`vref_trimmed`) | tt, ss, ff at 27 C | -0.381 | -0.381 | 0.8178 | mV | -2 to 2 | met | every block extracted |
+| Whole macro through every mode, final VREF error (`whole_tt`) | tt 27 C | -0.381 | -0.381 | -0.381 | mV | -2 to 2 | met | every block extracted |
+| Temperature coefficient, box method, 0 to 110 C, code set at 27 C (`tc`) | tt 27 C, ss 0 C, ff 110 C | 18.04 | 18.97 | 19.9 | ppm/C | at most 70 | met | every block extracted |
+| Temperature coefficient at typical (`tc_typical`, stretch) | tt 27 C | 18.97 | 18.97 | 18.97 | ppm/C | at most 35 | met | every block extracted |
+| PSRR at 10 kHz (`psrr_10k`) | tt 27 C, ss 0 C, ff 110 C | 53.71 | 55.67 | 56.46 | dB | at least 40 | met | every block extracted |
+| PSRR at DC (`psrr_dc`, stretch) | tt 27 C, ss 0 C, ff 110 C | 59.83 | 63.38 | 63.38 | dB | at least 55 | met | every block extracted |
+| Reference loop phase margin, 2 pF load, broken at the amplifier output (`loop_pm`) | tt 27 C, ss 0 C, ff 110 C | 84.57 | 90.9 | 95.52 | deg | at least 50 | met | every block extracted |
+| Wake-up from PD falling to within 3 mV of final (`wake_pd`) | tt 27 C, ss 0 C, ff 110 C | 1.622 | 1.976 | 2.636 | us | at most 20 | met | every block extracted |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, to within 3 mV of final (`wake_ramp_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.464 | 1.968 | 2.657 | us | at most 20 | met | every block extracted |
+| Start-up from VDD reaching 1.62 V on a 1 ms ramp, to within 3 mV of final (`wake_ramp_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0 | 0 | 0 | us | at most 20 | met | every block extracted |
+| Active supply current (`i_active`) | tt 27 C | 30.29 | 30.29 | 30.29 | uA | at most 35 | met | every block extracted |
+| Power-down supply current (`i_pd`) | ff 110 C | 3.372 | – | 3.372 | nA | at most 200 | met | every block extracted |
+| Verilog-A model against transistors, VREF over 0 to 110 C (`model_track`) | tt 27 C | 0.2419 | 0.2419 | 0.2419 | mV | at most 1 | met | model against the transistors, every block extracted |
+| Final mean VREF of the wake-up run, the level its settling is measured at (`wake_level`) | tt 27 C, ss 0 C, ff 110 C | 0.599 | 0.6049 | 0.6104 | V | 0.55 to 0.65 | met | every block extracted |
+| Final mean VREF of the 1 us ramp run, the level its settling is measured at (`ramp_level_1us`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0.599 | 0.6049 | 0.6104 | V | 0.55 to 0.65 | met | every block extracted |
+| Final mean VREF of the 1 ms ramp run, the level its settling is measured at (`ramp_level_1ms`) | tt 27 C, ss 0 C, ff 110 C, 1 ms VDD ramp | 0.599 | 0.6049 | 0.6104 | V | 0.55 to 0.65 | met | every block extracted |
+| Wake-up from PD falling to within 3 mV of final, design target (`wake_pd_fast`) | tt 27 C, ss 0 C, ff 110 C | 1.622 | 1.976 | 2.636 | us | at most 4 | met | every block extracted |
+| Peak of VREF above its final value after PD falls (`wake_pd_overshoot`) | tt 27 C, ss 0 C, ff 110 C | 0 | 0 | 0 | mV | at most 3 | met | every block extracted |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, design target (`ramp_1us_fast`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 1.464 | 1.968 | 2.657 | us | at most 4 | met | every block extracted |
+| Peak of VREF above its final value on a 1 us ramp (`ramp_1us_overshoot`) | tt 27 C, ss 0 C, ff 110 C, 1 us VDD ramp | 0 | 0 | 0 | mV | at most 3 | met | every block extracted |
+| Wake-up from PD falling to within 3 mV of final, every mismatch sample (`wake_pd_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 1.532 | – | 2.756 | us | at most 4 | met | every block extracted |
+| Peak of VREF above its final value after PD falls, every mismatch sample (`wake_pd_overshoot_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 0 | – | 0 | mV | at most 3 | met | every block extracted |
+| Start-up from VDD reaching 1.62 V on a 1 us ramp, every mismatch sample (`ramp_1us_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 1.366 | – | 2.739 | us | at most 4 | met | every block extracted |
+| Peak of VREF above its final value on a 1 us ramp, every mismatch sample (`ramp_1us_overshoot_mismatch`) | ss 0 C, ff 110 C, 1 us VDD ramp, 30 mismatch samples each | 0 | – | 0 | mV | at most 3 | met | every block extracted |
+| Reference loop gain margin, 2 pF load, worst pass of the phase through -180 degrees (`loop_gm`) | tt 27 C, ss 0 C, ff 110 C | 11.91 | 12.07 | 12.41 | dB | at least 10 | met | every block extracted |
+| Reference loop phase margin, design target (`loop_pm_margin`) | tt 27 C, ss 0 C, ff 110 C | 84.57 | 90.9 | 95.52 | deg | at least 60 | met | every block extracted |
+| PSRR at 10 kHz, every mismatch sample, design target (`psrr_10k_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 52.57 | – | 56.92 | dB | at least 43 | met | every block extracted |
+| Reference loop gain margin, every mismatch sample, design target (`loop_gm_mismatch`) | ss 0 C, ff 110 C, 30 mismatch samples each | 11.06 | – | 13.53 | dB | at least 10 | met | every block extracted |
+| Largest VREF excursion on a 0.18 V supply step in 1 us, up and back, within 1.62 to 1.98 V (`supply_step`) | tt 27 C, ss 0 C, ff 110 C | 3.752 | 3.881 | 4.429 | mV | at most 8 | met | every block extracted |
+| Active supply current, design target (`i_active_margin`) | tt 27 C | 30.29 | 30.29 | 30.29 | uA | at most 31.5 | met | every block extracted |
 
-In every run of the macro, qarray and ota are simulated as their Magic extraction (capacitance only) and the other blocks as schematic. The sign-off tool still labels each row "on the schematic" and writes netlist=schematic in values.csv.
+In every run of the macro, every block is simulated as its Magic extraction (capacitance only), and the wiring between the blocks is judged on the whole extracted macro in its own sign-off run.
 
 A stretch row is reported and gates nothing. A settling time of 0 us means that VREF was within 3 mV of its final value before VDD reached 1.62 V.
 
@@ -81,43 +81,70 @@ A stretch row is reported and gates nothing. A settling time of 0 us means that 
 
 ![VREF over temperature](datasheet/tc.png)
 
-*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
+*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Supply rejection
 
 ![Supply rejection](datasheet/psrr.png)
 
-*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
+*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Loop gain and phase
 
 ![Loop gain and phase](datasheet/loop.png)
 
-*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
+*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Wake-up
 
 ![Wake-up](datasheet/wake.png)
 
-*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
+*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### VREF against trim code
 
 ![VREF against trim code](datasheet/codes.png)
 
-*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 77729e5, schematic.*
+*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 3f0a306, schematic.*
 
 ### Untrimmed spread
 
 ![Untrimmed spread](datasheet/untrimmed.png)
 
-*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 77729e5, extracted core (qarray, ota), other blocks schematic.*
+*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
-### Drawn core
+## Layout
 
-![The drawn core, ota on the left and qarray on the right](core_layout.png)
+The macro is 326.61 um wide and 244.545 um high (79871 um2), with its origin at the lower left corner. Every pin is a rectangle that reaches the edge of the outline, as the LEF abstract gives it (`build/layout/wakeref.lef`, written by Magic in `make gds`). VDD and GND are met4 rails, so you connect them from above or at the left edge.
 
-*The drawn amplifier and pnp array, from their GDS (doc/core_layout.py).*
+| Pin | Layer | Edge | x (um) | y (um) | Width (um) | Height (um) |
+|---|---|---|---|---|---|---|
+| VREF | met3 | top | 296.07 | 244.04 | 13.28 | 1.00 |
+| PD | met4 | left | 52.22 | 101.61 | 104.44 | 0.60 |
+| TRIM4 | met3 | top | 164.19 | 244.04 | 1.00 | 1.00 |
+| TRIM3 | met3 | top | 167.62 | 244.04 | 1.00 | 1.00 |
+| TRIM2 | met3 | top | 171.06 | 244.04 | 1.00 | 1.00 |
+| TRIM1 | met3 | top | 174.49 | 244.04 | 1.00 | 1.00 |
+| TRIM0 | met3 | top | 177.91 | 244.04 | 1.00 | 1.00 |
+| VDD | met4 | left | 17.21 | 111.61 | 34.42 | 3.00 |
+| GND | met4 | left | 8.63 | 106.01 | 17.26 | 3.00 |
+
+The area of each block is the LVS figure of its own sign-off run (`build/signoff/core`, `build/signoff/macro`).
+
+| Cell | Area (um2) |
+|---|---|
+| bgres | 3916 |
+| ladder | 18325 |
+| mirror | 15819 |
+| ota | 4647 |
+| otabias | 4981 |
+| qarray | 1153 |
+| startup | 7723 |
+| wakeref | 79871 |
+
+![The whole macro](macro_layout.png)
+
+*The drawn macro from its GDS (doc/macro_layout.py): the mirror and the ladder above the routing channel, the pnp array, the core resistors, the amplifier, the start-up and the amplifier bias below it.*
 
 ## Not run
 

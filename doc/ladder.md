@@ -27,7 +27,7 @@ A binary tree of 62 transmission gates connects one tap to VREF. Level 1 chooses
 
 | Device | Size (um) | Reason |
 |---|---|---|
-| String unit, res_high_po | w = 2.85, l = 3.735 | head under a third of a segment, 568.6 Ω within 0.04 % of target |
+| String unit, res_high_po_2p85 | l = 3.735 (w = 2.85) | head under a third of a segment, 568.6 Ω within 0.04 % of target |
 | Switch nfet_01v8 | 1 / 0.15 | small junctions on the taps and small gates on the bit lines, which keep supply ripple off the taps, at 8.7 kΩ per gate at ss, 0 C and 0.65 V |
 | Switch pfet_01v8 | 1 / 0.15 | nfet width, so its well leakage offsets the nfet junction leakage and the gate kicks cancel |
 | Inverter nfet_01v8 | 1 / 2 | long channel for leakage |
@@ -36,7 +36,7 @@ A binary tree of 62 transmission gates connects one tap to VREF. Level 1 chooses
 
 The switches use the minimum length because an off gate sits at least 0.5 V beyond its channel (0 V against taps of 0.5 to 0.72 V, or VDD against them). Their channel leakage is then negligible at any length, and the leakage that remains is that of the junctions. A minimum-length inverter would leak 234 nA at ff, 110 C and 1.98 V, against about 10 pA for the 2 um devices.
 
-The long nets carry estimated wire capacitors (Cwire_ followed by the net name) at 0.1 fF per um. Each comment gives the assumed length: 80 um for TOP, 150 um for VREF, 25 um for a tap line, 10 to 80 um for the tree nodes and 160 um for a bit line. Remove them once the block is drawn and extracted.
+The block is drawn by `layout/ladder.py`: R3 as one serpentine array of equal res_high_po_2p85 units in a frame of dummies, the tap segments in the row next to the switch tree, the tree over the taps at the array's pitch so that each tap rises straight to its first-level switch, and the inverters and the PD clamp beside it. The schematic carries no wire capacitors. Every bench of the macro simulates the extracted block, whose wiring is 1,079 fF in all (sign-off run of revision ee7f4b1).
 
 ## Netlist
 
