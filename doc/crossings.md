@@ -10,7 +10,7 @@ The target calls `python3 -m wakeref.crossings` and then `python3 -m wakeref.cro
 
 ## Results
 
-Each figure comes from the project's bench at the crossing, on the schematic netlists with estimated wire loads, on revision 77729e5 (`python3 -m wakeref.crossings --workers 6`, 41 s on 8 cores).
+Each figure comes from the project's bench at the crossing, on the schematic netlists, on revision ee7f4b1 (`python3 -m wakeref.crossings --workers 4`, 68 s on 8 cores). The schematics carry no wire loads now that every block is drawn, so the crossings leave out the extracted wiring, which the sign-off runs hold. At tt the sign-off run of the same revision, with every block extracted, reads 1.2 dB less gain margin (12.1 against 13.3 dB) and 2.4 dB less PSRR at 10 kHz (55.7 against 58.1 dB), and at ss (ss_cold_low here) 0.7 dB and 2.1 dB less (12.4 and 53.7 dB).
 
 | Column | Bench and measurement |
 |---|---|
@@ -28,20 +28,20 @@ Every bench but TC runs at code 16. The crossings sf and fs use the kit's proces
 
 | Crossing | Transistors | R and C | Temp (C) | VDD (V) | TC (ppm/C) | VREF at 0 / 55 / 110 C from 27 C (mV) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Wake overshoot (mV) | Start-up 1 us ramp (us) | Ramp overshoot (mV) | Supply step (mV) | Active (uA) | PD (nA) | Design targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | nom | 27 | 1.80 | 18.0 | -0.89 / +0.28 / -0.90 | 58.3 | 63.5 | 63.4 | 83.6 | 12.7 | 1.98 | 0.00 | 1.90 | 0.00 | 2.65 | 30.57 | 1.89 | met |
-| ss_cold_low | ss | high | 0 | 1.62 | 18.5 | -0.92 / +0.30 / -0.85 | 56.1 | 60.2 | 62.8 | 88.4 | 13.9 | 2.69 | 0.00 | 2.57 | 0.00 | 3.12 | 26.48 | 1.63 | met |
-| ss_cold_high | ss | high | 0 | 1.98 | 18.2 | -0.90 / +0.30 / -0.84 | 57.7 | 63.1 | 63.4 | 88.3 | 12.7 | 2.07 | 0.00 | 2.17 | 0.00 | 3.11 | 28.27 | 1.87 | met |
-| ff_hot_low | ff | low | 110 | 1.62 | 20.0 | -0.86 / +0.24 / -1.08 | 56.0 | 57.8 | 61.7 | 79.3 | 12.0 | 1.78 | 0.00 | 1.45 | 0.00 | 2.56 | 33.74 | 2.91 | met |
-| ss_low_rc | ss | low | 110 | 1.62 | 18.2 | -0.91 / +0.28 / -0.93 | 56.3 | 58.5 | 62.9 | 78.8 | 11.8 | 1.95 | 0.00 | 1.70 | 0.00 | 2.57 | 34.42 | 2.84 | met |
-| ff_high_rc | ff | high | 110 | 1.62 | 18.7 | -0.89 / +0.27 / -0.97 | 55.7 | 59.6 | 61.7 | 85.1 | 14.1 | 2.35 | 0.00 | 1.92 | 0.00 | 3.28 | 25.54 | 2.92 | met |
-| sf_cold_low | sf | high | 0 | 1.62 | 20.4 | -0.99 / +0.35 / -0.73 | 54.0 | 56.3 | 62.5 | 88.9 | 14.0 | 2.68 | 0.00 | 2.58 | 0.00 | 3.25 | 26.08 | 1.65 | met |
-| sf_hot_high | sf | high | 110 | 1.98 | 19.6 | -0.95 / +0.34 / -0.74 | 56.1 | 60.2 | 63.2 | 84.6 | 13.4 | 2.11 | 0.00 | 2.01 | 0.00 | 3.37 | 26.62 | 3.88 | met |
-| fs_hot_high | fs | low | 110 | 1.98 | 20.4 | -0.86 / +0.24 / -1.11 | 57.1 | 59.6 | 58.5 | 77.3 | 11.7 | 1.59 | 0.00 | 1.39 | 0.00 | 2.70 | 35.41 | 2.85 | met |
-| fs_cold_low | fs | low | 0 | 1.62 | 23.5 | -0.83 / +0.21 / -1.34 | 61.5 | 74.6 | 63.4 | 81.8 | 12.1 | 1.80 | 0.00 | 1.66 | 0.00 | 2.30 | 34.72 | 1.62 | met |
+| tt | tt | nom | 27 | 1.80 | 18.9 | -0.93 / +0.32 / -0.78 | 58.1 | 63.5 | 63.4 | 93.0 | 13.3 | 1.74 | 0.00 | 1.73 | 0.00 | 2.76 | 30.57 | 2.12 | met |
+| ss_cold_low | ss | high | 0 | 1.62 | 19.8 | -0.96 / +0.35 / -0.71 | 55.8 | 60.1 | 62.8 | 98.1 | 13.1 | 2.53 | 0.00 | 2.42 | 0.00 | 3.24 | 26.60 | 1.83 | met |
+| ss_cold_high | ss | high | 0 | 1.98 | 19.4 | -0.94 / +0.34 / -0.70 | 57.3 | 63.0 | 63.4 | 98.8 | 12.0 | 1.67 | 0.00 | 1.94 | 0.00 | 3.21 | 28.40 | 2.07 | met |
+| ff_hot_low | ff | low | 110 | 1.62 | 18.9 | -0.88 / +0.27 / -0.97 | 56.0 | 58.1 | 61.7 | 87.5 | 13.9 | 1.62 | 0.00 | 1.30 | 0.00 | 2.66 | 33.59 | 2.86 | met |
+| ss_low_rc | ss | low | 110 | 1.62 | 19.2 | -0.94 / +0.32 / -0.78 | 56.0 | 58.2 | 62.9 | 87.5 | 13.9 | 1.78 | 0.00 | 1.56 | 0.00 | 2.67 | 34.58 | 3.14 | met |
+| ff_high_rc | ff | high | 110 | 1.62 | 18.5 | -0.92 / +0.30 / -0.86 | 55.4 | 59.8 | 61.7 | 92.9 | 15.2 | 2.15 | 0.00 | 1.66 | 0.00 | 3.36 | 25.43 | 2.88 | met |
+| sf_cold_low | sf | high | 0 | 1.62 | 21.5 | -1.03 / +0.39 / -0.61 | 53.8 | 56.3 | 62.5 | 98.5 | 13.0 | 2.52 | 0.00 | 2.41 | 0.00 | 3.38 | 26.08 | 1.84 | met |
+| sf_hot_high | sf | high | 110 | 1.98 | 20.7 | -0.99 / +0.38 / -0.62 | 55.7 | 59.8 | 63.2 | 93.5 | 14.0 | 1.47 | 0.00 | 1.58 | 0.00 | 3.45 | 26.63 | 4.14 | met |
+| fs_hot_high | fs | low | 110 | 1.98 | 19.2 | -0.89 / +0.28 / -0.98 | 56.9 | 59.6 | 58.5 | 85.9 | 13.6 | 1.34 | 0.00 | 1.20 | 0.00 | 2.87 | 35.41 | 2.79 | met |
+| fs_cold_low | fs | low | 0 | 1.62 | 22.2 | -0.86 / +0.24 / -1.22 | 61.1 | 74.5 | 63.4 | 91.1 | 13.2 | 1.63 | 0.00 | 1.55 | 0.00 | 2.42 | 34.71 | 1.84 | met |
 
-Every cell has a figure, and every crossing meets every design target. The least margins are TC of 23.5 ppm/C at fs_cold_low, PSRR of 54.0 dB at 10 kHz and 56.3 dB at DC at sf_cold_low, gain margin of 11.7 dB at fs_hot_high, a wake-up of 2.69 us and a 1 us start-up of 2.58 us, no overshoot, a supply step of 3.37 mV at sf_hot_high and 3.88 nA in power-down at sf_hot_high. The active current at tt is 30.57 uA against 31.5 uA. No limit of the specification is missed at any crossing.
+Every cell has a figure, and every crossing meets every design target. The least margins are TC of 22.2 ppm/C at fs_cold_low, PSRR of 53.8 dB at 10 kHz and 56.3 dB at DC at sf_cold_low, gain margin of 12.0 dB at ss_cold_high, phase margin of 85.9 degrees at fs_hot_high, a wake-up of 2.53 us and a 1 us start-up of 2.42 us at ss_cold_low, no overshoot, a supply step of 3.45 mV and 4.14 nA in power-down at sf_hot_high. The active current at tt is 30.57 uA against 31.5 uA. No limit of the specification is missed at any crossing.
 
-Note that the active current limit applies at typical only. With fs transistors the macro draws 35.4 uA, and with ss transistors and low resistors 34.4 uA, which would miss 35 uA if the limit applied there.
+Note that the active current limit applies at typical only. With fs transistors the macro draws 35.4 uA, and with ss transistors and low resistors 34.6 uA, which would miss 35 uA if the limit applied there.
 
 ## Mismatch
 
@@ -49,18 +49,18 @@ Note that the active current limit applies at typical only. With fs transistors 
 
 | Crossing | PSRR 10 kHz (dB), worst (sample) | Under 43 | Under 40 | PSRR DC (dB), worst (sample) | Under 50 | GM (dB), worst (sample) | Under 10 | PM (deg), worst (sample) | Under 60 | Under 50 | Design targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 56.65 (22) | 0 | 0 | 59.13 (22) | 0 | 12.45 (26) | 0 | 82.94 (22) | 0 | 0 | met |
-| ss_cold_low | 53.53 (22) | 0 | 0 | 55.15 (22) | 0 | 13.33 (29) | 0 | 87.55 (28) | 0 | 0 | met |
-| ss_cold_high | 56.13 (22) | 0 | 0 | 58.84 (22) | 0 | 12.32 (26) | 0 | 87.65 (30) | 0 | 0 | met |
-| ff_hot_low | 51.63 (26) | 0 | 0 | 52.51 (26) | 0 | 11.69 (26) | 0 | 78.88 (22) | 0 | 0 | met |
-| ss_low_rc | 52.72 (26) | 0 | 0 | 53.89 (26) | 0 | 11.61 (7) | 0 | 78.28 (22) | 0 | 0 | met |
-| ff_high_rc | 53.53 (25) | 0 | 0 | 55.31 (21) | 0 | 13.86 (26) | 0 | 84.56 (22) | 0 | 0 | met |
-| sf_cold_low | 51.18 (22) | 0 | 0 | 52.16 (22) | 0 | 13.38 (29) | 0 | 88.04 (28) | 0 | 0 | met |
-| sf_hot_high | 56.15 (22) | 0 | 0 | 59.80 (22) | 0 | 13.17 (26) | 0 | 84.11 (22) | 0 | 0 | met |
-| fs_hot_high | 55.86 (22) | 0 | 0 | 57.37 (22) | 0 | 11.55 (26) | 0 | 76.65 (22) | 0 | 0 | met |
-| fs_cold_low | 56.81 (26) | 0 | 0 | 59.31 (26) | 0 | 11.93 (14) | 0 | 81.04 (22) | 0 | 0 | met |
+| tt | 56.07 (27) | 0 | 0 | 57.42 (27) | 0 | 12.51 (18) | 0 | 91.59 (9) | 0 | 0 | met |
+| ss_cold_low | 52.55 (27) | 0 | 0 | 53.39 (27) | 0 | 11.98 (15) | 0 | 95.89 (9) | 0 | 0 | met |
+| ss_cold_high | 55.31 (27) | 0 | 0 | 56.67 (27) | 0 | 10.99 (18) | 0 | 96.92 (9) | 0 | 0 | met |
+| ff_hot_low | 54.62 (11) | 0 | 0 | 55.74 (8) | 0 | 13.47 (18) | 0 | 86.68 (9) | 0 | 0 | met |
+| ss_low_rc | 52.08 (21) | 0 | 0 | 52.84 (21) | 0 | 13.35 (18) | 0 | 86.54 (9) | 0 | 0 | met |
+| ff_high_rc | 51.24 (16) | 0 | 0 | 52.30 (16) | 0 | 14.52 (18) | 0 | 91.57 (9) | 0 | 0 | met |
+| sf_cold_low | 50.30 (27) | 0 | 0 | 50.85 (27) | 0 | 11.85 (15) | 0 | 96.23 (9) | 0 | 0 | met |
+| sf_hot_high | 53.89 (11) | 0 | 0 | 56.55 (11) | 0 | 13.41 (18) | 0 | 92.21 (9) | 0 | 0 | met |
+| fs_hot_high | 55.32 (27) | 0 | 0 | 56.32 (27) | 0 | 13.29 (18) | 0 | 85.12 (9) | 0 | 0 | met |
+| fs_cold_low | 57.20 (5) | 0 | 0 | 59.42 (5) | 0 | 12.62 (18) | 0 | 89.68 (9) | 0 | 0 | met |
 
-Every sample at every crossing meets the specification's 40 dB at 10 kHz and 50 degrees of phase margin, and every design target. The least figures are 51.2 dB at 10 kHz and 52.2 dB at DC at sf_cold_low (sample 22), and a gain margin of 11.6 dB at ss_low_rc (sample 7). Note that the seeds draw their values in the order of the netlist's instances, so a change that adds or removes an instance moves every later draw, and a sample number names a different die after such a change.
+Every sample at every crossing meets the specification's 40 dB at 10 kHz and 50 degrees of phase margin, and every design target (revision ee7f4b1, `python3 -m wakeref.crossings --mismatch --workers 4`, 227 s). The least figures are 50.3 dB at 10 kHz and 50.9 dB at DC at sf_cold_low (sample 27), and a gain margin of 11.0 dB at ss_cold_high (sample 18). Note that the seeds draw their values in the order of the netlist's instances, so a change that adds or removes an instance moves every later draw, and a sample number names a different die after such a change.
 
 ## Figures that stood apart
 
