@@ -48,17 +48,17 @@ make model CORNER=tt
 
 which runs the bench through `signoff sim` and copies the card to `build/model/wakeref_tt.mod`. A run takes about 1.5 minutes on one core.
 
-The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision 77729e5, with the cascodes on the replica bias and the supply feedforward (the extracted core and schematic blocks, as in the sign-off run):
+The specification's row `model_track` holds the model to 1 mV of the transistors at typical. The figures below are from `make model` at each corner on revision ee7f4b1, with every block extracted, as in the sign-off run:
 
 | Corner | Code | Largest difference | At | Wake-up, transistors | Wake-up, model |
 |---|---|---|---|---|---|
-| tt | 14 | 0.230 mV | 110 C | 1.96 us | 1.70 us |
-| ss | 13 | 0.154 mV | 110 C | 2.69 us | 2.21 us |
-| ff | 15 | 0.308 mV | 110 C | 1.61 us | 1.39 us |
+| tt | 14 | 0.242 mV | 110 C | 1.98 us | 1.72 us |
+| ss | 12 | 0.162 mV | 110 C | 2.64 us | 2.13 us |
+| ff | 16 | 0.324 mV | 110 C | 1.63 us | 1.39 us |
 
 When the mirror units were cascoded, the model bench first failed at tt: the mirror run's temperature sweep jumped at 112.5 C to a solution with G near −58 kV and node A at −28 V, so the check that node A sits at the model's VBE refused the run. The servo on G is now bounded between GND and VDD, and the sweep holds node A at the model's VBE at every point. The mirror run feeds IB into the amplifier's bias diode, because the cascodes' replica copies its units. With IB held at a fixed 0.6 V instead, the replica's current was wrong over temperature and node A left the model's VBE, so the bench refused the run.
 
-The model reads low at 110 C. Leakage into the core nodes and the start-up pair's residual current, which grow fastest there, are not in the model. The model's wake-up is 14 to 18 % faster than the transistors' to the 3 mV band, because a delayed two-pole settling does not follow the slow end of the transistors' approach, which now includes the replica bringing VCAS to its level.
+The model reads low at 110 C. Leakage into the core nodes and the start-up pair's residual current, which grow fastest there, are not in the model. The model's wake-up is 13 to 19 % faster than the transistors' to the 3 mV band, because a delayed two-pole settling does not follow the slow end of the transistors' approach, which now includes the replica bringing VCAS to its level.
 
 ## Long records
 
@@ -74,25 +74,25 @@ which runs `make model CORNER=tt` first if `build/model/wakeref_tt.mod` is missi
 
 The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The whole spread is put into the offset, which is the pessimistic choice, because an offset moves the PTAT share of VREF and a trim of the ladder's ratio cannot remove it over temperature. A spread of gain (R3, the copy ratio, the tap) is removed exactly by the trim. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
 
-A draw whose untrimmed VREF lies beyond the reach of the codes is counted and left out of the trimmed record, as a loss of yield. Results with the card of the typical `make model` run above and the untrimmed sigma of 12.86 mV of the sign-off run of revision 77729e5:
+A draw whose untrimmed VREF lies beyond the reach of the codes is counted and left out of the trimmed record, as a loss of yield. Results with the card of the typical `make model` run above and the untrimmed sigma of 12.92 mV of the sign-off run of revision ee7f4b1:
 
 | Figure | Value |
 |---|---|
-| Offset sigma drawn | 2.456 mV (2.441 mV asked) |
-| Untrimmed sigma of the draws | 12.95 mV |
-| Draws beyond the reach of the codes | 1 of 1,000 |
-| Codes used | 0 to 31 |
-| Error after trim at 27 C | −1.33 mV worst, 0.75 mV sigma |
-| TC after trim, box method | median 19.8 ppm/C, 99th percentile 22.0 ppm/C, worst 23.0 ppm/C |
+| Offset sigma drawn | 2.463 mV (2.449 mV asked) |
+| Untrimmed sigma of the draws | 13.00 mV |
+| Draws beyond the reach of the codes | 2 of 1,000 |
+| Codes used | 0 to 30 |
+| Error after trim at 27 C | −1.33 mV worst, 0.77 mV sigma |
+| TC after trim, box method | median 19.2 ppm/C, 99th percentile 22.7 ppm/C, worst 24.2 ppm/C |
 | Draws above 35 ppm/C (stretch) or 70 ppm/C (limit) | none |
 
-The one draw out of reach lies more than 3 sigma from the mean, and the trim window of about −42 to +39 mV at code 16 holds the rest. The spread is mostly the amplifier's offset, which the chopped mode of later work is to shrink.
+The two draws out of reach lie more than 3 sigma from the mean, and the trim window of about −42 to +39 mV at code 16 holds the rest. The spread is mostly the amplifier's offset, which the chopped mode of later work is to shrink.
 
 ![Trimmed TC and error after trim of 1,000 draws](model/trim_population.png)
 
 ### Supply and code at three temperatures
 
-At code 16, VREF moves by 0.66 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at some corners (60.1 dB at ss in the sign-off run, 54.4 dB at fs transistors, low passives, 110 C and 1.62 V in the crossings record, about 1.0 and 1.9 mV/V), so the model reads optimistic there. The code steps are 2.611 to 2.615 mV, and the range about code 16 is −41.8 mV to +39.2 mV at each temperature.
+At code 16, VREF moves by 0.67 mV/V over 1.62 to 1.98 V at 0, 27 and 110 C, the line term fitted at 27 C (the model holds it the same at every temperature). The transistors' DC rejection is lower at some corners (59.8 dB at ss in the sign-off run of revision ee7f4b1, 54.4 dB at fs transistors, low passives, 110 C and 1.62 V in the crossings record of revision 77729e5, about 1.0 and 1.9 mV/V), so the model reads optimistic there. The code steps are 2.614 to 2.618 mV, and the range about code 16 is −41.8 mV to +39.2 mV at 0 and 110 C and −41.9 mV to +39.3 mV at 27 C.
 
 ![VREF over supply and over code at 0, 27 and 110 C](model/supply_code.png)
 
