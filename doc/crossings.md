@@ -84,40 +84,40 @@ The PSRR at DC of fs_cold_low (74.6 dB) is a cancellation of two supply paths of
 
 ## Every end of the ranges
 
-`python3 -m wakeref.crossings --ends` runs each crossing's transistors and passives at all four ends of the temperature and supply ranges, with every bench but TC (77 s on revision 77729e5, `--workers 6`, 28 points after repeats are dropped):
+`python3 -m wakeref.crossings --ends` runs each crossing's transistors and passives at all four ends of the temperature and supply ranges, with every bench but TC (112 s on revision ee7f4b1, `--workers 4`, 28 points after repeats are dropped):
 
 | Crossing | Transistors | R and C | Temp (C) | VDD (V) | PSRR 10 kHz (dB) | PSRR DC (dB) | Loop gain (dB) | PM (deg) | GM (dB) | Wake-up (us) | Wake overshoot (mV) | Start-up 1 us ramp (us) | Ramp overshoot (mV) | Supply step (mV) | Active (uA) | PD (nA) | Design targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_nom_rc_0c_1.62v | tt | nom | 0 | 1.62 | 58.7 | 65.3 | 63.0 | 85.5 | 13.1 | 2.24 | 0.00 | 2.09 | 0.00 | 2.78 | 29.70 | 1.65 | met |
-| tt_nom_rc_0c_1.98v | tt | nom | 0 | 1.98 | 58.8 | 63.7 | 63.6 | 84.6 | 12.1 | 1.74 | 0.00 | 1.80 | 0.00 | 2.76 | 31.62 | 1.83 | met |
-| tt_nom_rc_110c_1.62v | tt | nom | 110 | 1.62 | 56.3 | 59.6 | 62.5 | 82.1 | 13.0 | 2.11 | 0.00 | 1.81 | 0.00 | 2.92 | 29.22 | 2.59 | met |
-| tt_nom_rc_110c_1.98v | tt | nom | 110 | 1.98 | 58.1 | 63.4 | 62.9 | 80.9 | 12.5 | 1.84 | 0.00 | 1.73 | 0.00 | 2.94 | 30.22 | 2.86 | met |
-| ss_high_rc_0c_1.62v | ss | high | 0 | 1.62 | 56.1 | 60.2 | 62.8 | 88.4 | 13.9 | 2.69 | 0.00 | 2.57 | 0.00 | 3.12 | 26.48 | 1.63 | met |
-| ss_high_rc_0c_1.98v | ss | high | 0 | 1.98 | 57.7 | 63.1 | 63.4 | 88.3 | 12.7 | 2.07 | 0.00 | 2.17 | 0.00 | 3.11 | 28.27 | 1.87 | met |
-| ss_high_rc_110c_1.62v | ss | high | 110 | 1.62 | 55.8 | 60.2 | 62.8 | 84.7 | 14.1 | 2.48 | 0.00 | 2.25 | 0.00 | 3.28 | 26.06 | 3.09 | met |
-| ss_high_rc_110c_1.98v | ss | high | 110 | 1.98 | 57.2 | 63.4 | 63.2 | 84.1 | 13.3 | 2.07 | 0.00 | 1.94 | 0.00 | 3.28 | 26.98 | 3.28 | met |
-| ff_low_rc_0c_1.62v | ff | low | 0 | 1.62 | 61.3 | 76.9 | 63.3 | 82.2 | 12.2 | 1.82 | 0.00 | 1.68 | 0.00 | 2.38 | 34.27 | 1.62 | met |
-| ff_low_rc_0c_1.98v | ff | low | 0 | 1.98 | 60.0 | 64.3 | 63.7 | 80.3 | 11.4 | 1.48 | 0.00 | 1.54 | 0.00 | 2.37 | 36.41 | 2.08 | met |
-| ff_low_rc_110c_1.62v | ff | low | 110 | 1.62 | 56.0 | 57.8 | 61.7 | 79.3 | 12.0 | 1.78 | 0.00 | 1.45 | 0.00 | 2.56 | 33.74 | 2.91 | met |
-| ff_low_rc_110c_1.98v | ff | low | 110 | 1.98 | 58.9 | 62.8 | 62.1 | 77.4 | 11.6 | 1.61 | 0.00 | 1.43 | 0.00 | 2.57 | 34.90 | 3.30 | met |
-| ss_low_rc_0c_1.62v | ss | low | 0 | 1.62 | 57.4 | 60.0 | 63.0 | 81.8 | 12.0 | 2.13 | 0.00 | 1.97 | 0.00 | 2.47 | 35.04 | 1.51 | met |
-| ss_low_rc_0c_1.98v | ss | low | 0 | 1.98 | 59.6 | 63.6 | 63.8 | 80.3 | 11.2 | 1.63 | 0.00 | 1.68 | 0.00 | 2.46 | 37.31 | 1.72 | met |
-| ss_low_rc_110c_1.62v | ss | low | 110 | 1.62 | 56.3 | 58.5 | 62.9 | 78.8 | 11.8 | 1.95 | 0.00 | 1.70 | 0.00 | 2.57 | 34.42 | 2.84 | met |
-| ss_low_rc_110c_1.98v | ss | low | 110 | 1.98 | 59.2 | 63.8 | 63.4 | 77.0 | 11.3 | 1.67 | 0.00 | 1.56 | 0.00 | 2.58 | 35.67 | 3.18 | met |
-| ff_high_rc_0c_1.62v | ff | high | 0 | 1.62 | 58.2 | 67.3 | 62.9 | 88.6 | 14.0 | 2.39 | 0.00 | 2.24 | 0.00 | 3.07 | 25.88 | 1.84 | met |
-| ff_high_rc_0c_1.98v | ff | high | 0 | 1.98 | 58.0 | 63.7 | 63.3 | 88.1 | 12.9 | 1.92 | 0.00 | 1.97 | 0.00 | 3.00 | 27.57 | 2.22 | met |
-| ff_high_rc_110c_1.62v | ff | high | 110 | 1.62 | 55.7 | 59.6 | 61.7 | 85.1 | 14.1 | 2.35 | 0.00 | 1.92 | 0.00 | 3.28 | 25.54 | 2.92 | met |
-| ff_high_rc_110c_1.98v | ff | high | 110 | 1.98 | 57.0 | 62.6 | 62.0 | 84.3 | 13.6 | 2.11 | 0.00 | 1.87 | 0.00 | 3.28 | 26.39 | 3.30 | met |
-| sf_high_rc_0c_1.62v | sf | high | 0 | 1.62 | 54.0 | 56.3 | 62.5 | 88.9 | 14.0 | 2.68 | 0.00 | 2.58 | 0.00 | 3.25 | 26.08 | 1.65 | met |
-| sf_high_rc_0c_1.98v | sf | high | 0 | 1.98 | 57.4 | 62.8 | 63.1 | 88.9 | 12.8 | 2.15 | 0.00 | 2.22 | 0.00 | 3.22 | 27.86 | 1.80 | met |
-| sf_high_rc_110c_1.62v | sf | high | 110 | 1.62 | 55.6 | 60.1 | 62.7 | 85.1 | 14.2 | 2.55 | 0.00 | 2.29 | 0.00 | 3.40 | 25.68 | 3.53 | met |
-| sf_high_rc_110c_1.98v | sf | high | 110 | 1.98 | 56.1 | 60.2 | 63.2 | 84.6 | 13.4 | 2.11 | 0.00 | 2.01 | 0.00 | 3.37 | 26.62 | 3.88 | met |
-| fs_low_rc_0c_1.62v | fs | low | 0 | 1.62 | 61.5 | 74.6 | 63.4 | 81.8 | 12.1 | 1.80 | 0.00 | 1.66 | 0.00 | 2.30 | 34.72 | 1.62 | met |
-| fs_low_rc_0c_1.98v | fs | low | 0 | 1.98 | 60.2 | 64.5 | 63.8 | 79.7 | 11.4 | 1.44 | 0.00 | 1.50 | 0.00 | 2.29 | 36.89 | 1.96 | met |
-| fs_low_rc_110c_1.62v | fs | low | 110 | 1.62 | 53.4 | 54.4 | 58.1 | 79.3 | 12.0 | 1.77 | 0.00 | 1.46 | 0.00 | 2.69 | 34.26 | 2.49 | missed: PSRR DC 54.45 under 55 |
-| fs_low_rc_110c_1.98v | fs | low | 110 | 1.98 | 57.1 | 59.6 | 58.5 | 77.3 | 11.7 | 1.59 | 0.00 | 1.39 | 0.00 | 2.70 | 35.41 | 2.85 | met |
+| tt_nom_rc_0c_1.62v | tt | nom | 0 | 1.62 | 58.3 | 65.3 | 63.0 | 94.9 | 13.2 | 2.09 | 0.00 | 1.95 | 0.00 | 2.91 | 29.70 | 1.84 | met |
+| tt_nom_rc_0c_1.98v | tt | nom | 0 | 1.98 | 58.5 | 63.7 | 63.6 | 94.8 | 12.3 | 1.29 | 0.00 | 1.59 | 0.00 | 2.87 | 31.62 | 2.06 | met |
+| tt_nom_rc_110c_1.62v | tt | nom | 110 | 1.62 | 56.1 | 59.6 | 62.5 | 90.5 | 14.5 | 1.88 | 0.00 | 1.61 | 0.00 | 3.04 | 29.22 | 2.64 | met |
+| tt_nom_rc_110c_1.98v | tt | nom | 110 | 1.98 | 57.8 | 63.4 | 62.9 | 89.8 | 13.8 | 1.49 | 0.00 | 1.50 | 0.00 | 3.06 | 30.23 | 2.90 | met |
+| ss_high_rc_0c_1.62v | ss | high | 0 | 1.62 | 55.8 | 60.1 | 62.8 | 98.1 | 13.1 | 2.53 | 0.00 | 2.42 | 0.00 | 3.24 | 26.60 | 1.83 | met |
+| ss_high_rc_0c_1.98v | ss | high | 0 | 1.98 | 57.3 | 63.0 | 63.4 | 98.8 | 12.0 | 1.67 | 0.00 | 1.94 | 0.00 | 3.21 | 28.40 | 2.07 | met |
+| ss_high_rc_110c_1.62v | ss | high | 110 | 1.62 | 55.4 | 60.0 | 62.8 | 93.1 | 15.2 | 2.20 | 0.00 | 2.03 | 0.00 | 3.37 | 26.18 | 3.40 | met |
+| ss_high_rc_110c_1.98v | ss | high | 110 | 1.98 | 56.8 | 63.4 | 63.2 | 93.1 | 14.1 | 1.48 | 0.00 | 1.54 | 0.00 | 3.37 | 27.10 | 3.68 | met |
+| ff_low_rc_0c_1.62v | ff | low | 0 | 1.62 | 60.9 | 77.0 | 63.2 | 91.5 | 13.2 | 1.69 | 0.00 | 1.58 | 0.00 | 2.50 | 34.11 | 1.87 | met |
+| ff_low_rc_0c_1.98v | ff | low | 0 | 1.98 | 59.8 | 64.4 | 63.7 | 90.3 | 12.2 | 1.13 | 0.00 | 1.40 | 0.00 | 2.47 | 36.24 | 2.14 | met |
+| ff_low_rc_110c_1.62v | ff | low | 110 | 1.62 | 56.0 | 58.1 | 61.7 | 87.5 | 13.9 | 1.62 | 0.00 | 1.30 | 0.00 | 2.66 | 33.59 | 2.86 | met |
+| ff_low_rc_110c_1.98v | ff | low | 110 | 1.98 | 58.7 | 62.9 | 62.1 | 86.1 | 13.5 | 1.40 | 0.00 | 1.26 | 0.00 | 2.70 | 34.74 | 3.19 | met |
+| ss_low_rc_0c_1.62v | ss | low | 0 | 1.62 | 57.1 | 59.9 | 63.0 | 91.6 | 13.0 | 2.03 | 0.00 | 1.87 | 0.00 | 2.57 | 35.19 | 1.67 | met |
+| ss_low_rc_0c_1.98v | ss | low | 0 | 1.98 | 59.3 | 63.6 | 63.8 | 90.9 | 12.0 | 1.41 | 0.00 | 1.53 | 0.00 | 2.57 | 37.47 | 1.95 | met |
+| ss_low_rc_110c_1.62v | ss | low | 110 | 1.62 | 56.0 | 58.2 | 62.9 | 87.5 | 13.9 | 1.78 | 0.00 | 1.56 | 0.00 | 2.67 | 34.58 | 3.14 | met |
+| ss_low_rc_110c_1.98v | ss | low | 110 | 1.98 | 59.0 | 63.8 | 63.4 | 86.2 | 13.1 | 1.39 | 0.00 | 1.37 | 0.00 | 2.70 | 35.83 | 3.42 | met |
+| ff_high_rc_0c_1.62v | ff | high | 0 | 1.62 | 57.8 | 67.4 | 62.9 | 97.6 | 13.4 | 2.20 | 0.00 | 2.08 | 0.00 | 3.17 | 25.76 | 2.09 | met |
+| ff_high_rc_0c_1.98v | ff | high | 0 | 1.98 | 57.7 | 63.8 | 63.3 | 97.8 | 12.2 | 1.45 | 0.00 | 1.71 | 0.00 | 3.09 | 27.45 | 2.49 | met |
+| ff_high_rc_110c_1.62v | ff | high | 110 | 1.62 | 55.4 | 59.8 | 61.7 | 92.9 | 15.2 | 2.15 | 0.00 | 1.66 | 0.00 | 3.36 | 25.43 | 2.88 | met |
+| ff_high_rc_110c_1.98v | ff | high | 110 | 1.98 | 56.7 | 62.6 | 62.0 | 92.7 | 14.5 | 1.90 | 0.00 | 1.60 | 0.00 | 3.35 | 26.28 | 3.25 | met |
+| sf_high_rc_0c_1.62v | sf | high | 0 | 1.62 | 53.8 | 56.3 | 62.5 | 98.5 | 13.0 | 2.52 | 0.00 | 2.41 | 0.00 | 3.38 | 26.08 | 1.84 | met |
+| sf_high_rc_0c_1.98v | sf | high | 0 | 1.98 | 57.1 | 62.8 | 63.1 | 99.3 | 11.9 | 1.82 | 0.00 | 1.98 | 0.00 | 3.33 | 27.86 | 2.00 | met |
+| sf_high_rc_110c_1.62v | sf | high | 110 | 1.62 | 55.3 | 60.1 | 62.7 | 93.5 | 15.3 | 2.30 | 0.00 | 2.07 | 0.00 | 3.49 | 25.69 | 3.87 | met |
+| sf_high_rc_110c_1.98v | sf | high | 110 | 1.98 | 55.7 | 59.8 | 63.2 | 93.5 | 14.0 | 1.47 | 0.00 | 1.58 | 0.00 | 3.45 | 26.63 | 4.14 | met |
+| fs_low_rc_0c_1.62v | fs | low | 0 | 1.62 | 61.1 | 74.5 | 63.4 | 91.1 | 13.2 | 1.63 | 0.00 | 1.55 | 0.00 | 2.42 | 34.71 | 1.84 | met |
+| fs_low_rc_0c_1.98v | fs | low | 0 | 1.98 | 60.0 | 64.5 | 63.8 | 89.6 | 12.3 | 1.02 | 21.97 | 1.35 | 0.00 | 2.39 | 36.88 | 2.19 | missed: wake overshoot 21.97 over 3 |
+| fs_low_rc_110c_1.62v | fs | low | 110 | 1.62 | 53.3 | 54.4 | 58.1 | 87.4 | 14.0 | 1.56 | 0.00 | 1.28 | 0.00 | 2.84 | 34.26 | 2.44 | missed: PSRR DC 54.44 under 55 |
+| fs_low_rc_110c_1.98v | fs | low | 110 | 1.98 | 56.9 | 59.6 | 58.5 | 85.9 | 13.6 | 1.34 | 0.00 | 1.20 | 0.00 | 2.87 | 35.41 | 2.79 | met |
 
-The gain margin is lowest at 0 C and 1.98 V with low resistors, where the bias and with it the crossover are highest: 11.2 dB with ss transistors, and 10.9 dB worst of 30 samples there (`bench/loop.sp` over seeds 1 to 30). The one figure under a design target is PSRR at DC of 54.4 dB at fs transistors, low passives, 110 C and 1.62 V, a point outside the crossings, against 55 dB. There the supply step lands on the cascodes' VSD, and MO's cascode, which drains into TOP, moves its unit more than MA's (design review, finding 32). The other lowest figures are 53.4 dB of PSRR at 10 kHz at the same point, 77.0 degrees of phase margin, a wake-up of 2.69 us and 2.58 us on the 1 us ramp, and a supply step of 3.40 mV.
+The gain margin is lowest at 0 C and 1.98 V, where the bias and with it the crossover are highest: 11.9 dB with sf transistors and high passives, 12.0 dB with ss transistors. Two points miss a design target. PSRR at DC is 54.4 dB at fs transistors, low passives, 110 C and 1.62 V, against 55 dB, as before the blocks were drawn. There the supply step lands on the cascodes' VSD, and MO's cascode, which drains into TOP, moves its unit more than MA's (design review, finding 32). At fs transistors, low passives, 0 C and 1.98 V, the wake-up overshoots by 22.0 mV for about 40 ns, 0.4 us after PD falls, and then settles in 1.02 us. The schematics carry no wiring now, and the same point with every block extracted (`signoff sim` of the wake bench with a corner of fs transistors, low passives, 0 C and 1.98 V added to a copy of the configuration) has no overshoot and settles in 1.49 us, so the spike belongs to the schematic without its wiring (design notes). The other lowest figures are 53.3 dB of PSRR at 10 kHz at fs transistors, low passives, 110 C and 1.62 V, 85.9 degrees of phase margin, a wake-up of 2.53 us and 2.42 us on the 1 us ramp, and a supply step of 3.49 mV.
 
 ## One bench at a crossing
 

@@ -258,3 +258,7 @@ The top cell joins the blocks through one channel between its two rows, one met4
 The first start-up row held VBP at VDD less 0.6 V and asked where the sink on G fell under 10 nA. At ff it never did, because the fixed VBP over-biased the comparator's tail. The bench now puts the amplifier's bias diode on VBP, as in the macro, and the row asks where the sink falls under its 100 nA bleed, between 0.652 V (ss) and 0.777 V (ff) with A at 0.6 V.
 
 The first ladder row divided each step by the drawn 2.616 mV (568.6 ohm at 4.6 uA). The resistor corners and the temperature move the unit to 2.93 mV at ss and 2.34 mV at ff, so that row failed with a healthy ladder. The row now divides each step by the string's own mean unit drop.
+
+## A wake-up spike on the schematic without its wiring
+
+With the wire loads gone from the schematics, the crossings' run of every end of the ranges found a spike of 22.0 mV on VREF, about 40 ns long and 0.4 us after PD falls, at fs transistors, low passives, 0 C and 1.98 V (`python3 -m wakeref.crossings --ends`, revision ee7f4b1). With Cc and CF back at 0.7 pF and Rz at 3.17/gm6 the schematic still gave 11.8 mV there, and 0 mV before the blocks were drawn, when the schematics carried estimated wire loads. The same point with every block extracted has no overshoot and settles in 1.49 us (`signoff sim` of the wake bench with that corner added to a copy of the configuration). The sign-off rows of the wake-up and its overshoot run on the extracted blocks, so the schematic's spike gates nothing, and the crossings record notes it beside its figure.
