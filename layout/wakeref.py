@@ -3,7 +3,6 @@
 import re
 import subprocess
 from itertools import permutations
-from pathlib import Path
 
 import gdstk
 
@@ -16,7 +15,6 @@ GAP = 4.0
 TRACK = 0.6
 RAIL = 3.0
 SPACE = 1.0
-STUB = 1.0
 # Pins that the ladder carries to the macro's top edge
 EDGE_PINS = ["VREF", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 SUPPLIES = ("VDD", "GND")
@@ -156,9 +154,8 @@ def main():
         for name, origin in placed.items():
             top.add(gdstk.Reference(blocks[name], tuple(origin)))
 
-    # Left and right ends of the macro
-    boxes = [top.bounding_box()]
-    left, right = boxes[0][0][0], boxes[0][1][0]
+    # Find the left end of the blocks, where the rails and PD leave the macro
+    left = top.bounding_box()[0][0]
 
     # Drop a met3 stub from each pad to its net's track, and run the track on met4
     for net, entries in points.items():
