@@ -13,13 +13,15 @@ CASE = ROOT / "tests" / "cases" / "datasheet"
 PLOTS = ("tc", "psrr", "loop", "wake", "codes", "untrimmed")
 
 
+LAYOUT = ["--lef", str(CASE / "layout" / "wakeref.lef"),
+          "--layout-run", str(CASE / "layout" / "core"), "--layout-run", str(CASE / "layout" / "macro")]
+
+
 def generate(tmp_path, run=CASE / "run"):
     out = tmp_path / "doc" / "datasheet.md"
     status = datasheet.main(["--run", str(run), "--config", str(CASE / "config.toml"),
                              "--codes", str(CASE / "vref_codes.txt"), "--out", str(out),
-                             "--plots", str(tmp_path / "doc" / "datasheet"),
-                             "--lef", str(CASE / "layout" / "wakeref.lef"),
-                             "--layout-run", str(CASE / "layout" / "core"), "--layout-run", str(CASE / "layout" / "macro")])
+                             "--plots", str(tmp_path / "doc" / "datasheet"), *LAYOUT])
     return status, out
 
 
@@ -130,7 +132,7 @@ def test_missing_codes_fail(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
     status = datasheet.main(["--run", str(CASE / "run"), "--config", str(CASE / "config.toml"),
                              "--codes", str(tmp_path / "none.txt"), "--out", str(out),
-                             "--plots", str(tmp_path / "plots")])
+                             "--plots", str(tmp_path / "plots"), *LAYOUT])
     last = capsys.readouterr().err.splitlines()[-1]
     print(f"datasheet test: {last}")
     assert status == 1 and "none.txt" in last
