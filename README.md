@@ -19,7 +19,7 @@ wakeref is a sub-1 V bandgap voltage reference hard macro in SKY130 with power-d
 
 ## Results
 
-The figures are from the sign-off runs of revision ee7f4b1 (`signoff run signoff/wakeref.toml`, `signoff/core.toml` and `signoff/macro.toml`, each of which ended in SIGNOFF PASS), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). Every block is drawn, and in every run of the macro's rows each block is its Magic extraction (capacitance only). The run of the whole drawn macro, with the wiring between the blocks, is the last row.
+The figures are from the sign-off runs of revision ee7f4b1 (`signoff run signoff/wakeref.toml`, `signoff/core.toml` and `signoff/macro.toml`, each of which ended in SIGNOFF PASS, and again in the CI run of revision 2577d6a), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high resistors and capacitors) and ff (1.98 V, 110 C, low resistors and capacitors). Every block is drawn, and in every run of the macro's rows each block is its Magic extraction (capacitance only). The run of the whole drawn macro, with the wiring between the blocks, is the last row.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -168,18 +168,17 @@ signoff run signoff/macro.toml
 
 ## CI time
 
-The CPU time of CI is held to about half of what it was, because a later change extracts every leaf, which slows each transient, and a machine of this kind may have only two cores. The wake and ramp benches run 21 us past their start instant plus the final-value window instead of 55 us, with a 50 ns step limit at reltol 1e-4 and only VREF and PD saved, and the settling measurement refuses a run that still drifts at its end. The figures below are a benchmark, not a test: `.ci/run` in clean clones of revision e4ccc48 and of revision 77729e5, run one after the other on the same machine (8 cores) with an empty HOME, and then each stage of it timed alone in the same clones.
+`.ci/run` must finish within 15 minutes on 8 cores. On a clean clone of revision 2577d6a, with an empty HOME and a bare PATH on this 8-core machine, it took 4 min 38 s and 1,323 s of CPU time (user plus sys, from `/usr/bin/time -v`), with every block extracted in every run. The sign-off logs of that run give the elapsed time of their longest checks:
 
-| CPU time, user plus sys | e4ccc48 | 77729e5 |
-|---|---|---|
-| `.ci/run`, whole | 2159 s (351 s elapsed) | 910 s (188 s elapsed) |
-| `signoff run signoff/wakeref.toml` | 2038 s (94 %) | 808 s (89 %) |
-| `python3 -m pytest -q tests` | 30 s (1 %) | 31 s (3 %) |
-| `signoff run signoff/core.toml` | 14 s (1 %) | 15 s (2 %) |
-| `make size` and `make gds` | 3 s | 3 s |
-| the rest (packages, Python environment) | about 74 s (3 %) | about 53 s (6 %) |
+| Stage | Elapsed |
+|---|---|
+| `signoff run signoff/wakeref.toml`, rows | 175 s |
+| `signoff run signoff/wakeref.toml`, planted faults | 44 s |
+| `signoff run signoff/core.toml`, DRC, LVS, extraction, rows and the planted fault | about 20 s |
+| `signoff run signoff/macro.toml`, DRC, LVS, extraction, LEF and the wake-up rows | about 30 s |
+| `python3 -m pytest -q tests` | 13 s |
 
-The new revision runs 123 more transients and AC runs than the old one (the rows psrr_10k_mismatch, loop_gm_mismatch and supply_step), and its whole CI run takes 0.42 of the old CPU time. The rest is the whole run less the stages timed alone, so it also holds the difference between two runs.
+Before the blocks were drawn, on revision 77729e5, the whole run took 188 s and 910 s of CPU time. The wake and ramp benches run 21 us past their start instant plus the final-value window, with a 50 ns step limit at reltol 1e-4 and only VREF and PD saved, and the settling measurement refuses a run that still drifts at its end. That CI run gave the figures of the Results tables to the digits shown, except the whole macro's wake-up at ss and ff, 2.5764 us and 1.3616 us against 2.5759 us and 1.3625 us, after PD's track was carried out to the macro's edge.
 
 ## Layout of the project
 
