@@ -9,6 +9,7 @@ SEED ?=
 BENCH ?= wake
 SIM ?=
 CONFIG = signoff/wakeref.toml
+LEAVES = qarray ota bgres mirror otabias startup ladder
 
 .PHONY: all size ladder gds $(LEAVES:%=leaf-%) layout picture sim trim wake codes poles crossings model records datasheet test signoff clean
 
@@ -23,8 +24,6 @@ ladder:
 
 # Drawn blocks from the device generators, four at a time, then the top cell and its LEF;
 # then DRC, LVS and extraction of every block and of the macro
-LEAVES = qarray ota bgres mirror otabias startup ladder
-
 gds:
 	$(MAKE) -j4 $(LEAVES:%=leaf-%)
 	$(PYTHON) layout/wakeref.py

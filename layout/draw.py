@@ -11,13 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/layout"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
-LAYER = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
-ORDER = ["li", "met1", "met2", "met3", "met4", "met5"]
+LAYER = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
+ORDER = ["li", "met1", "met2", "met3", "met4"]
 # cut above each layer (datatype 44): size, spacing, pad below, pad above
 CUT = {"li": (0.17, 0.19, 0.0, 0.06), "met1": (0.15, 0.17, 0.09, 0.09),
-       "met2": (0.2, 0.2, 0.09, 0.15), "met3": (0.2, 0.2, 0.15, 0.1),
-       "met4": (0.8, 0.8, 0.2, 0.31)}
-WIDTH = {"li": 0.3, "met1": 0.3, "met2": 0.33, "met3": 0.4, "met4": 0.4, "met5": 1.6}
+       "met2": (0.2, 0.2, 0.09, 0.15), "met3": (0.2, 0.2, 0.15, 0.1)}
+WIDTH = {"li": 0.3, "met1": 0.3, "met2": 0.33, "met3": 0.4, "met4": 0.4}
 GRID = 0.005
 
 # Kit cells keep their names, so that the top holds each once
@@ -53,6 +52,17 @@ def via(cell, x, y, lower, upper, count=1):
         if below:
             rect(cell, bottom, x - span / 2 - below, y - span / 2 - below, x + span / 2 + below, y + span / 2 + below)
         rect(cell, top, x - span / 2 - above, y - span / 2 - above, x + span / 2 + above, y + span / 2 + above)
+
+
+def centre(box):
+    """Centre of a box given as (x0, y0, x1, y1)."""
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def stub(cell, x, y_from, y_to):
+    """First-metal riser from y_from to y_to, with a via up to second metal at its end."""
+    wire(cell, "met1", x, y_from, x, y_to)
+    via(cell, x, y_to, "met1", "met2")
 
 
 def label(cell, layer, text, x, y):

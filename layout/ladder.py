@@ -4,7 +4,7 @@ import re
 
 import gdstk
 
-from draw import ROOT, Placed, generate, label, rect, via, wire, write
+from draw import ROOT, Placed, centre, generate, label, rect, via, wire, write
 
 BITS = 5
 TAPS = 2**BITS
@@ -23,10 +23,6 @@ def string_units():
     pieces = len(re.findall(r"^Xbottom\d+ ", text, re.M))
     assert len(lengths) == 1, "the ladder units differ in length"
     return float(lengths.pop()), pieces
-
-
-def centre(shape):
-    return (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
 
 
 def nwell(cell, x0, y0, x1, y1):

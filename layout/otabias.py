@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import LAYER, end_pads, generate, label, place, rect, sizes, via, wire, write
+from draw import LAYER, centre, end_pads, generate, label, place, rect, sizes, stub, via, wire, write
 
 PITCH = 0.8
 # NMOS units left to right: D dummy, a diode on IB, b sink from VBP
@@ -80,17 +80,10 @@ def otabias(param):
     y_nb, y_vbp, y_ib = (y_ring - PITCH * (k + 1) for k in range(3))
     y_row = y_ib - 0.8
 
-    def stub(x, y_from, y_to):
-        wire(cell, "met1", x, y_from, x, y_to)
-        via(cell, x, y_to, "met1", "met2")
-
-    def middle(shape):
-        return (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
-
-    x_vbp, y_pad = middle(bottom[1])
-    stub(x_vbp, y_pad, y_vbp)
-    x_nb, _ = middle(bottom[units])
-    stub(x_nb, y_pad, y_nb)
+    x_vbp, y_pad = centre(bottom[1])
+    stub(cell, x_vbp, y_pad, y_vbp)
+    x_nb, _ = centre(bottom[units])
+    stub(cell, x_nb, y_pad, y_nb)
 
     # NMOS row, rings shared between neighbours
     (m0, n0), (m1, n1) = gdstk.Reference(cells["mb"], rotation=math.pi / 2).bounding_box()
@@ -106,14 +99,14 @@ def otabias(param):
             unit.tie_gate(cell, "drain")
         elif role == "a":
             unit.tie_gate(cell, "drain")
-            stub(unit.x, middle(unit.drain)[1], y_ib)
+            stub(cell, unit.x, centre(unit.drain)[1], y_ib)
         else:
-            stub(unit.x, middle(unit.drain)[1], y_vbp)
+            stub(cell, unit.x, centre(unit.drain)[1], y_vbp)
 
     # Gate strap through the active units
     active = [unit for unit, role in zip(row, UNITS) if role != "D"]
     y_gate = y_unit
-    bars = [middle(bar)[0] for unit in active for bar in unit.gates]
+    bars = [centre(bar)[0] for unit in active for bar in unit.gates]
     wire(cell, "met2", min(bars), y_gate, max(bars), y_gate)
     for x in bars:
         via(cell, x, y_gate, "met1", "met2")
@@ -126,13 +119,13 @@ def otabias(param):
     (s0, _), (s1, _) = gdstk.Reference(cells["msw"], rotation=math.pi / 2).bounding_box()
     msw = Unit(cell, cells["msw"], row[-1].x + pitch / 2 + 1.5 - s0, y_unit)
     msw.tie_source(cell)
-    stub(msw.x, middle(msw.drain)[1], y_nb)
+    stub(cell, msw.x, centre(msw.drain)[1], y_nb)
     wire(cell, "met2", x_nb, y_nb, msw.x, y_nb)
 
     # Ground below the row, from the dummies' and the switch's sources
     y_gnd = min(unit.ring_low for unit in row + [msw]) - 0.8
     for unit in (row[0], row[-1], msw):
-        stub(unit.x, middle(unit.source)[1], y_gnd)
+        stub(cell, unit.x, centre(unit.source)[1], y_gnd)
     wire(cell, "met2", row[0].x, y_gnd, msw.x + s1 + 5.5, y_gnd)
 
     # Pins on met3 along the top edge
@@ -150,18 +143,18 @@ def otabias(param):
     # GND also takes the dummies of the floor from a track over its top
     y_top_gnd = centre + ring + 0.8
     for pad in (top[0], top[-1]):
-        x, y = middle(pad)
-        stub(x, y, y_top_gnd)
+        x, y = centre(pad)
+        stub(cell, x, y, y_top_gnd)
     x_pdb = msw.x + s1 + 1.0
     x_gnd = x_pdb + 4.5
-    wire(cell, "met2", middle(top[0])[0], y_top_gnd, x_gnd, y_top_gnd)
+    wire(cell, "met2", centre(top[0])[0], y_top_gnd, x_gnd, y_top_gnd)
     via(cell, x_gnd, y_top_gnd, "met2", "met3")
     riser("GND", x_gnd, y_gnd, 3.2)
 
     # PDB from the switch gate, out past its ring on met1
     bar = msw.gates[-1]
-    y_pdb = middle(bar)[1]
-    wire(cell, "met1", middle(bar)[0], y_pdb, x_pdb, y_pdb)
+    y_pdb = centre(bar)[1]
+    wire(cell, "met1", centre(bar)[0], y_pdb, x_pdb, y_pdb)
     via(cell, x_pdb, y_pdb, "met1", "met3")
     wire(cell, "met3", x_pdb, y_pdb, x_pdb, y_top - 0.6, 0.6)
     rect(cell, "met3", x_pdb - 0.6, y_top - 1.2, x_pdb + 0.6, y_top)

@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from draw import LAYER, generate, label, place, rect, sizes, top_plate, via, wire, write
+from draw import LAYER, centre, generate, label, place, rect, sizes, stub, top_plate, via, wire, write
 
 PITCH = 0.8
 GAP = 1.6
@@ -39,10 +39,6 @@ def shapes(reference, layer, datatype=20):
                   for polygon in reference.get_polygons(layer=layer, datatype=datatype))
 
 
-def middle(shape):
-    return (shape[0] + shape[2]) / 2, (shape[1] + shape[3]) / 2
-
-
 def startup(param):
     devices = {name: (kind, dict(w=w, l=l, nf=1, botc=0, full_metal=0))
                for name, (kind, w, l, *_) in transistors(param).items()}
@@ -57,10 +53,6 @@ def startup(param):
     y_top = top_track[GATE_NETS[-1]] + 2.4
     low = {}
 
-    def stub(x, y_from, y_to):
-        wire(cell, "met1", x, y_from, x, y_to)
-        via(cell, x, y_to, "met1", "met2")
-
     # Place the transistors in one row, tops aligned under the gate tracks
     left = 0.0
     ends = {}
@@ -74,12 +66,12 @@ def startup(param):
         bar = [shape for shape in met1 if shape[3] - shape[1] <= shape[2] - shape[0]][0]
         taps = shapes(reference, 65, 44)
         ring_left = taps[0][0] + 0.085
-        pins.append((gate, middle(bar)[0], bar[3], "gate"))
-        pins.append((source, middle(strips[0])[0], strips[0][1], "diff"))
-        pins.append((drain, middle(strips[-1])[0], strips[-1][1], "diff"))
-        y_source = middle(strips[0])[1]
+        pins.append((gate, centre(bar)[0], bar[3], "gate"))
+        pins.append((source, centre(strips[0])[0], strips[0][1], "diff"))
+        pins.append((drain, centre(strips[-1])[0], strips[-1][1], "diff"))
+        y_source = centre(strips[0])[1]
         if body == "source":
-            rect(cell, "li", ring_left, y_source - 0.3, middle(strips[0])[0], y_source + 0.3)
+            rect(cell, "li", ring_left, y_source - 0.3, centre(strips[0])[0], y_source + 0.3)
         else:
             # The well of MCS takes VDD on li from the ring of MC0 on its left, since its own
             # source and drain leave no room for a met1 stub.
@@ -100,21 +92,21 @@ def startup(param):
         pads[shape[1] > centre].append(shape)
     upper, lower = sorted(pads[True]), sorted(pads[False])
     for pad in (upper[0], lower[0], upper[-1], lower[-1], upper[units]):
-        inner = middle(pad)[1]
+        inner = centre(pad)[1]
         outer = centre + (ring if pad[1] > centre else -ring)
         rect(cell, "li", pad[0] + 0.02, inner, pad[2] - 0.02, outer)
     for k in range(1, units):
         pad = lower if k % 2 else upper
         rect(cell, "met1", pad[k][0], pad[k][1], pad[k + 1][2], pad[k][3])
-    pins.append(("PROBE", middle(upper[1])[0], middle(upper[1])[1], "gate"))
-    pins.append(("GND", middle(upper[0])[0], middle(upper[0])[1], "gate"))
-    pins.append(("GND", middle(upper[-1])[0], middle(upper[-1])[1], "gate"))
+    pins.append(("PROBE", centre(upper[1])[0], centre(upper[1])[1], "gate"))
+    pins.append(("GND", centre(upper[0])[0], centre(upper[0])[1], "gate"))
+    pins.append(("GND", centre(upper[-1])[0], centre(upper[-1])[1], "gate"))
 
     # Stubs to the tracks, and the tracks
     spans = {}
     for net, x, y, side in pins:
         track = top_track[net] if side == "gate" else low_track[net]
-        stub(x, y, track)
+        stub(cell, x, y, track)
         spans.setdefault((net, side), []).append(x)
 
     # Kick capacitor right of the replica, top plate up towards VBP
