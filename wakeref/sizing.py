@@ -63,7 +63,6 @@ REPLICA_WIDTH = 0.35
 REPLICA_UNITS = 16
 
 
-
 def res_length(resistance, width=RES_WIDTH):
     """Body length of one res_high_po of the given value at nominal, head included, to 10 nm.
 
@@ -86,7 +85,7 @@ def sizes():
 
     # Core resistors
     r1 = BOLTZMANN_OVER_Q * TEMP_K * math.log(8) / PTAT_CURRENT
-    put("w_core", RES_WIDTH, "res_high_po_0p69 for the core resistors and the mirror degeneration, so heads and tempco track, and the narrowest that keeps the gain margin")
+    put("w_core", RES_WIDTH, "res_high_po_0p69 for the core resistors and the mirror degeneration, one width so that heads and tempco track")
     put("l_r1", res_length(r1), f"R1 = {r1 / 1e3:.2f} kohm, dVBE/R1 = {PTAT_CURRENT * 1e6:g} uA")
     put("l_r2", res_length(R2_OVER_R1 * r1 / 10), f"R2 = {R2_OVER_R1:g} R1 in ten units, zero tempco by simulation")
 
