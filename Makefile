@@ -11,7 +11,7 @@ SIM ?=
 CONFIG = signoff/wakeref.toml
 LEAVES = qarray ota bgres mirror otabias startup ladder
 
-.PHONY: all size ladder gds $(LEAVES:%=leaf-%) layout picture sim trim wake codes poles crossings model records datasheet test signoff clean
+.PHONY: all size ladder gds layout picture sim trim wake codes poles crossings model records datasheet test signoff clean
 
 all: size
 
@@ -28,6 +28,7 @@ gds:
 	$(MAKE) -j4 $(LEAVES:%=leaf-%)
 	$(PYTHON) layout/wakeref.py
 
+# Not phony, because make applies no pattern rule to a phony target; no file of these names is made
 leaf-%:
 	$(PYTHON) layout/$*.py
 
