@@ -63,10 +63,10 @@ def otabias(param):
     rb = place(cell, cells["rb"], 0, 0)
     top, bottom = end_pads(rb)
     ring = cells["rb"].bounding_box()[1][1] - 0.13
-    centre = rb.origin[1]
+    axis = rb.origin[1]
     for pad in (top[0], top[-1], bottom[0], bottom[-1]):
         inner = (pad[1] + pad[3]) / 2
-        outer = centre + (ring if pad[1] > centre else -ring)
+        outer = axis + (ring if pad[1] > axis else -ring)
         rect(cell, "li", pad[0] + 0.02, inner, pad[2] - 0.02, outer)
 
     # Chain the units, VBP and NB both at the bottom
@@ -76,7 +76,7 @@ def otabias(param):
         rect(cell, "met1", first[0], first[1], second[2], first[3])
 
     # Tracks between the floor and the NMOS row
-    y_ring = centre - ring
+    y_ring = axis - ring
     y_nb, y_vbp, y_ib = (y_ring - PITCH * (k + 1) for k in range(3))
     y_row = y_ib - 0.8
 
@@ -129,7 +129,7 @@ def otabias(param):
     wire(cell, "met2", row[0].x, y_gnd, msw.x + s1 + 5.5, y_gnd)
 
     # Pins on met3 along the top edge
-    y_top = centre + ring + 2.4
+    y_top = axis + ring + 2.4
 
     def riser(name, x, y, width=1.2):
         via(cell, x, y, "met2", "met3")
@@ -141,7 +141,7 @@ def otabias(param):
     riser("IB", a_units[len(a_units) // 2].x + pitch / 2, y_ib)
 
     # GND also takes the dummies of the floor from a track over its top
-    y_top_gnd = centre + ring + 0.8
+    y_top_gnd = axis + ring + 0.8
     for pad in (top[0], top[-1]):
         x, y = centre(pad)
         stub(cell, x, y, y_top_gnd)

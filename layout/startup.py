@@ -85,15 +85,15 @@ def startup(param):
 
     # Replica resistor right of the row, PROBE at the first unit and GND at the last
     rr = place(cell, cells["rr"], row_right + 2.0, 0)
-    centre = rr.origin[1]
+    axis = rr.origin[1]
     ring = cells["rr"].bounding_box()[1][1] - 0.13
     pads = {True: [], False: []}
     for shape in shapes(rr, LAYER["met1"]):
-        pads[shape[1] > centre].append(shape)
+        pads[shape[1] > axis].append(shape)
     upper, lower = sorted(pads[True]), sorted(pads[False])
     for pad in (upper[0], lower[0], upper[-1], lower[-1], upper[units]):
         inner = centre(pad)[1]
-        outer = centre + (ring if pad[1] > centre else -ring)
+        outer = axis + (ring if pad[1] > axis else -ring)
         rect(cell, "li", pad[0] + 0.02, inner, pad[2] - 0.02, outer)
     for k in range(1, units):
         pad = lower if k % 2 else upper
