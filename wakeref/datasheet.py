@@ -804,6 +804,10 @@ def document(config, config_path, lines, report, plots, used_sims, revision, run
              "PD and TRIM4 to TRIM0 are CMOS inputs of the VDD domain. Drive each of them to VDD or to GND. "
              "The benches drive them at the rails through 1 kΩ, and no threshold between the rails is "
              "characterized. The trim code is meant to be static.", "",
+             "The wake-up figures hold with 2 pF on VREF. With less load, VREF rises above its final value "
+             "after PD falls. At 1.98 V and 0 C the drawn macro does so for a short time even with 2 pF, at "
+             "every process, which fails the 3 mV overshoot target, and it still settles within the wake-up "
+             "limit.", "",
              "The macro is signed off at the corners below. Nominal resistors and capacitors are used where no "
              "passive corner is named.", "", *corner_rows(config), ""]
 

@@ -259,6 +259,6 @@ The first start-up row held VBP at VDD less 0.6 V and asked where the sink on G 
 
 The first ladder row divided each step by the drawn 2.616 mV (568.6 ohm at 4.6 uA). The resistor corners and the temperature move the unit to 2.93 mV at ss and 2.34 mV at ff, so that row failed with a healthy ladder. The row now divides each step by the string's own mean unit drop.
 
-## A wake-up spike on the schematic without its wiring
+## Wake-up overshoot at 1.98 V and 0 C
 
-With the wire loads gone from the schematics, the crossings' run of every end of the ranges found a spike of 22.0 mV on VREF, about 40 ns long and 0.4 us after PD falls, at fs transistors, low passives, 0 C and 1.98 V (`python3 -m wakeref.crossings --ends`, revision ee7f4b1). With Cc and CF back at 0.7 pF and Rz at 3.17/gm6 the schematic still gave 11.8 mV there, and 0 mV before the blocks were drawn, when the schematics carried estimated wire loads. The same point with every block extracted has no overshoot and settles in 1.49 us (`signoff sim` of the wake bench with that corner added to a copy of the configuration). The sign-off rows of the wake-up and its overshoot run on the extracted blocks, so the schematic's spike gates nothing, and the crossings record notes it beside its figure.
+With the wire loads gone from the schematics, the crossings' run of every end of the ranges found a spike of 22.0 mV on VREF, about 40 ns long and 0.4 us after PD falls, at fs transistors, low passives, 0 C and 1.98 V (`python3 -m wakeref.crossings --ends`, revision ee7f4b1). With Cc and CF back at 0.7 pF and Rz at 3.17/gm6 the schematic still gave 11.8 mV there, and 0 mV before the blocks were drawn, when the schematics carried estimated wire loads. The same point with every block extracted under the schematic top, without the top cell's wiring, has no overshoot and settles in 1.49 us (`signoff sim` of the wake bench with that corner added to a copy of the configuration). At 1.98 V and 0 C the whole drawn macro rises well above its final value for a short time after PD falls, at every process, which fails the 3 mV overshoot target. The specification's wake-up row still holds. The sign-off's overshoot rows run on the blocks extracted under the schematic top, and the whole drawn macro's wake-up runs at tt, ss and ff only, where it has no overshoot, so no gate sees this point. It has no fix yet.
