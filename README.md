@@ -59,7 +59,7 @@ The project holds its own design targets in the same runs, beyond the specificat
 
 The four planted faults of `tests/faults/` are each caught: the Miller capacitor at a quarter of its area by loop_pm, R1 at the length of an R2 unit (in the netlist and the layout script) by tc, the trim code formula's ratio upside down by vref_trimmed, and one Q2 unit left out of the array by qarray_dvbe in the blocks' sign-off. The design review lists their figures.
 
-The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, the typical curves over temperature, frequency, time and trim code, and the macro's outline, pins and areas. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`. Of 1,000 model draws with the untrimmed sigma of this run, two lie beyond the trim's reach, and the trimmed TC of the others is at most 24.2 ppm/C. The untrimmed spread is mostly the amplifier's offset, which the chopped mode of later work is to shrink.
+The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row with its least, typical and greatest figure, the typical curves over temperature, frequency, time and trim code, and the macro's outline, pins and areas. The model record (`doc/model.md`) gives the model's equations and fit, `make model` at the three corners, and the long records of `make records`. Of 1,000 model draws with the untrimmed sigma of this run, two lie beyond the trim's reach, and the trimmed TC of the others is at most 24.2 ppm/C. The draws carry only the amplifier's offset, so 24.2 ppm/C bounds those draws and not parts, whose own mismatch of the pnp pair, of R2 against R1 and of the mirror's copies into A and B tilts the trimmed curve and spreads the trimmed TC further. The untrimmed spread is mostly the amplifier's offset, which the chopped mode of later work is to shrink.
 
 The loop's gain margin and its closed-loop poles at each corner are in the design review table, from `make poles` with every block extracted. The loop bench prints the gain margin as `gm_db`, with the frequency of its phase crossing as `f180_hz`, so you can read it from `signoff sim signoff/wakeref.toml loop` at any corner. The crossings of process, passives, temperature and supply, the kit's process skews sf and fs among them, are in the crossings record (`make crossings`, on the schematics, revision ee7f4b1), with supply rejection and loop margins over the 30 mismatch samples at each crossing: every design target holds at every crossing, with the least margins in PSRR at DC over mismatch (50.9 dB against 50 dB) and in gain margin over mismatch (11.0 dB against 10 dB). At the ends of the ranges, PSRR at DC at fs transistors, low passives, 110 C and 1.62 V stays at 54.4 dB against the 55 dB target. At 1.98 V and 0 C the whole drawn macro rises well above its final value for a short time after PD falls, at every process, which fails the 3 mV overshoot target. The specification's wake-up row still holds. The blocks extracted without the top cell's wiring do not show it (crossings record).
 

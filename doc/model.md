@@ -72,7 +72,7 @@ which runs `make model CORNER=tt` first if `build/model/wakeref_tt.mod` is missi
 
 ### Trim over temperature, 1,000 draws
 
-The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The whole spread is put into the offset, which is the pessimistic choice, because an offset moves the PTAT share of VREF and a trim of the ladder's ratio cannot remove it over temperature. A spread of gain (R3, the copy ratio, the tap) is removed exactly by the trim. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
+The spread is taken from the 30-sample transistor run: the amplifier offset `vos` is drawn (seed 20261225) with the sigma that gives the untrimmed sigma of that run at 27 C. The draws carry only the amplifier's offset. An offset moves the PTAT share of VREF, and a trim of the ladder's ratio cannot remove it over temperature, while a spread of gain (R3, the output copy, the tap) is removed by the trim. A part's own mismatch of the pnp pair, of R2 against R1 and of the mirror's copies into A and B also tilts its trimmed curve, and the trim removes no tilt, so the TC figures below bound these draws and not parts, whose trimmed TC spreads further. Each draw is measured at code 16 at 27 C, trimmed with `wakeref.trim`, and swept from 0 to 110 C in 1 C steps at its code.
 
 A draw whose untrimmed VREF lies beyond the reach of the codes is counted and left out of the trimmed record, as a loss of yield. Results with the card of the typical `make model` run above and the untrimmed sigma of 12.92 mV of the sign-off run of revision ee7f4b1:
 
@@ -83,7 +83,7 @@ A draw whose untrimmed VREF lies beyond the reach of the codes is counted and le
 | Draws beyond the reach of the codes | 2 of 1,000 |
 | Codes used | 0 to 30 |
 | Error after trim at 27 C | −1.33 mV worst, 0.77 mV sigma |
-| TC after trim, box method | median 19.2 ppm/C, 99th percentile 22.7 ppm/C, worst 24.2 ppm/C |
+| TC after trim, box method, offset-only draws | median 19.2 ppm/C, 99th percentile 22.7 ppm/C, worst 24.2 ppm/C |
 | Draws above 35 ppm/C (stretch) or 70 ppm/C (limit) | none |
 
 The two draws out of reach lie more than 3 sigma from the mean, and the trim window of about −42 to +39 mV at code 16 holds the rest. The spread is mostly the amplifier's offset, which the chopped mode of later work is to shrink.
