@@ -104,7 +104,7 @@ The macro is 326.6 um wide and 244.5 um high (79,871 um2 by its LVS figure). Eac
 
 Every resistor is a width-named res_high_po device, which Magic draws and netgen matches: the core resistors and the mirror's degeneration at 0.69 um, the amplifier's floor and the probe's replica at 0.35 um, Rz at 0.69 um and the ladder at 2.85 um (design notes).
 
-The views handed to an integrator are the GDS (`build/layout/wakeref.gds`, built by `make gds` and never committed), the LEF abstract (`build/layout/wakeref.lef`, written by Magic in the same target, pins in the order of the subcircuit), the SPICE netlist (`netlist/wakeref.spice` and the files it includes), the Verilog-A model (`model/wakeref.va`) and the xschem symbol (`netlist/wakeref.sym`). `tests/test_views.py` compares the pins of the symbol and of the LEF with the subcircuit and checks that every LEF pin reaches the outline. The pins sit on the macro's edges:
+The views handed to an integrator are the GDS (`build/layout/wakeref.gds`, built by `make gds` and never committed), the LEF abstract (`build/layout/wakeref.lef`, written by Magic in the same target, pins in the order of the subcircuit), the SPICE netlist (`netlist/wakeref.spice` and the files it includes), the Verilog-A model (`model/wakeref.va` with the card that `make model CORNER=tt` writes to `build/model/wakeref_tt.mod`, because the defaults in the model file are not a fit) and the xschem symbol (`netlist/wakeref.sym`). `tests/test_views.py` compares the pins of the symbol and of the LEF with the subcircuit and checks that every LEF pin reaches the outline. The pins sit on the macro's edges:
 
 | Pin | Layer | Edge |
 |---|---|---|

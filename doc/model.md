@@ -1,6 +1,6 @@
 # Behavioural model
 
-`model/wakeref.va` is a Verilog-A model of the macro with the same pins and pin order as the subcircuit `wakeref` (VREF, PD, TRIM4 to TRIM0, VDD, GND). It is built with OpenVAF and loaded into ngspice with `pre_osdi`. You use it where a transistor run is too long, for example in a system simulation or in the long records below.
+`model/wakeref.va` is a Verilog-A model of the macro with the same pins and pin order as the subcircuit `wakeref` (VREF, PD, TRIM4 to TRIM0, VDD, GND). It is built with OpenVAF and loaded into ngspice with `pre_osdi`. You use it where a transistor run is too long, for example in a system simulation or in the long records below. The model is used with the card that `make model` fits at a corner (`build/model/wakeref_tt.mod` at typical). The defaults written in `model/wakeref.va` are not a fit. They leave the copy ratio at 1 with no temperature or supply terms, so the model does not move with the supply, and r3 is that of the schematic ladder.
 
 The model computes VREF from the core's own equations. Each branch carries a PTAT current ΔVBE/R1, forced by the amplifier across R1, plus a CTAT current VBE/R2. The output copy MO scales the branch current into R3, and the code sets the ladder's tap:
 
