@@ -796,7 +796,14 @@ def document(config, config_path, lines, report, plots, used_sims, revision, run
              "and pull PD low to wake it up. The 5-bit trim code is found from one measurement of VREF at the "
              "mid code 16 at 27 C. The trim procedure in wakeref/trim.py (`python3 -m wakeref.trim --log LOG`) "
              "reads that figure from an ngspice log and prints the code, which you then drive on TRIM4 to "
-             "TRIM0.", ""]
+             "TRIM0.", "",
+             "The reading sees the source resistance of VREF at code 16, 131 kΩ of string at typical resistors "
+             "(231 segments of 568.6 Ω) and under 200 kΩ with the high resistor corner and the five switches of "
+             "the tree. A reading path of input resistance R reads VREF low by the source resistance over R, and "
+             "the part trimmed from that reading ends high by the same share. Rounding to the nearest code takes "
+             "up to 1.3 mV of the ±2 mV allowed after trim, so the reading path must have an input resistance of "
+             "at least 200 MΩ, which costs at most 0.6 mV, or VREF must be read through a buffer. A 10 MΩ meter "
+             "input reads about 1.3 % low, which is three codes.", ""]
 
     text += ["## Pins", "", *pin_table(readme), ""]
 
