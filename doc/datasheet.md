@@ -4,6 +4,8 @@
 
 wakeref is a sub-1 V Banba bandgap voltage reference hard macro in SKY130. It delivers 0.600 V, trimmed at 27 C, into a 2 pF load. You hold PD high to power it down, which clamps VREF to GND, and pull PD low to wake it up. The 5-bit trim code is found from one measurement of VREF at the mid code 16 at 27 C. The trim procedure in wakeref/trim.py (`python3 -m wakeref.trim --log LOG`) reads that figure from an ngspice log and prints the code, which you then drive on TRIM4 to TRIM0.
 
+The reading sees the source resistance of VREF at code 16, 131 kΩ of string at typical resistors (231 segments of 568.6 Ω) and under 200 kΩ with the high resistor corner and the five switches of the tree. A reading path of input resistance R reads VREF low by the source resistance over R, and the part trimmed from that reading ends high by the same share. Rounding to the nearest code takes up to 1.3 mV of the ±2 mV allowed after trim, so the reading path must have an input resistance of at least 200 MΩ, which costs at most 0.6 mV, or VREF must be read through a buffer. A 10 MΩ meter input reads about 1.3 % low, which is three codes.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -24,6 +26,8 @@ wakeref is a sub-1 V Banba bandgap voltage reference hard macro in SKY130. It de
 
 PD and TRIM4 to TRIM0 are CMOS inputs of the VDD domain. Drive each of them to VDD or to GND. The benches drive them at the rails through 1 kΩ, and no threshold between the rails is characterized. The trim code is meant to be static.
 
+The wake-up figures hold with 2 pF on VREF. With less load, VREF rises above its final value after PD falls. At 1.98 V and 0 C the drawn macro does so for a short time even with 2 pF, at every process, which fails the 3 mV overshoot target, and it still settles within the wake-up limit.
+
 The macro is signed off at the corners below. Nominal resistors and capacitors are used where no passive corner is named.
 
 | Corner | Transistors | Resistors and capacitors | VDD (V) | Temperature (C) |
@@ -34,7 +38,7 @@ The macro is signed off at the corners below. Nominal resistors and capacitors a
 
 ## Electrical characteristics
 
-Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 3f0a306. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
+Every figure in this table comes from the sign-off run in `build/signoff/wakeref` (`signoff run signoff/wakeref.toml`), which ended in SIGNOFF PASS. The datasheet was generated at revision 1940d62. Typ is the figure at tt without mismatch. Min and Max are taken over every corner and mismatch sample that the run holds for the row.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -81,37 +85,37 @@ A stretch row is reported and gates nothing. A settling time of 0 us means that 
 
 ![VREF over temperature](datasheet/tc.png)
 
-*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
+*VREF over temperature at tt, ss and ff, with the code set at 27 C. From the tc bench of the sign-off run (SIGNOFF PASS), written at revision 1940d62, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Supply rejection
 
 ![Supply rejection](datasheet/psrr.png)
 
-*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
+*PSRR from VDD to VREF at tt, ss and ff, code 16. From the psrr bench of the sign-off run (SIGNOFF PASS), written at revision 1940d62, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Loop gain and phase
 
 ![Loop gain and phase](datasheet/loop.png)
 
-*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
+*Return ratio of the reference loop, broken at the amplifier output, at tt, ss and ff. From the loop bench of the sign-off run (SIGNOFF PASS), written at revision 1940d62, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### Wake-up
 
 ![Wake-up](datasheet/wake.png)
 
-*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
+*Wake-up from PD falling at tt, ss and ff, code 16, 2 pF load. From the wake bench of the sign-off run (SIGNOFF PASS), written at revision 1940d62, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ### VREF against trim code
 
 ![VREF against trim code](datasheet/codes.png)
 
-*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 3f0a306, schematic.*
+*VREF against trim code at tt on the whole macro, 2 pF load. From bench/vref_codes.sp through python3 -m wakeref.bench deck, outside the sign-off run, written at revision 1940d62, schematic.*
 
 ### Untrimmed spread
 
 ![Untrimmed spread](datasheet/untrimmed.png)
 
-*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 3f0a306, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
+*Untrimmed VREF of the 30 mismatch samples at tt and 27 C, with the sigma of row untrimmed_sigma. From the trim bench of the sign-off run (SIGNOFF PASS), written at revision 1940d62, extracted core (qarray, bgres, mirror, ota, otabias, ladder, startup).*
 
 ## Layout
 
