@@ -117,7 +117,7 @@ The PSRR at DC of fs_cold_low (74.6 dB) is a cancellation of two supply paths of
 | fs_low_rc_110c_1.62v | fs | low | 110 | 1.62 | 53.3 | 54.4 | 58.1 | 87.4 | 14.0 | 1.56 | 0.00 | 1.28 | 0.00 | 2.84 | 34.26 | 2.44 | missed: PSRR DC 54.44 under 55 |
 | fs_low_rc_110c_1.98v | fs | low | 110 | 1.98 | 56.9 | 59.6 | 58.5 | 85.9 | 13.6 | 1.34 | 0.00 | 1.20 | 0.00 | 2.87 | 35.41 | 2.79 | met |
 
-The gain margin is lowest at 0 C and 1.98 V, where the bias and with it the crossover are highest: 11.9 dB with sf transistors and high passives, 12.0 dB with ss transistors. Two points miss a design target. PSRR at DC is 54.4 dB at fs transistors, low passives, 110 C and 1.62 V, against 55 dB, as before the blocks were drawn. There the supply step lands on the cascodes' VSD, and MO's cascode, which drains into TOP, moves its unit more than MA's (design review, finding 32). At fs transistors, low passives, 0 C and 1.98 V, the schematic's wake-up overshoots by 22.0 mV for about 40 ns, 0.4 us after PD falls, and then settles in 1.02 us. At 1.98 V and 0 C the whole drawn macro rises well above its final value for a short time after PD falls, at every process, which fails the 3 mV overshoot target. The specification's wake-up row still holds. The blocks extracted without the top cell's wiring do not show it. With every block extracted under the schematic top, the same point has no overshoot and settles in 1.49 us (`signoff sim` of the wake bench with a corner of fs transistors, low passives, 0 C and 1.98 V added to a copy of the configuration). The other lowest figures are 53.3 dB of PSRR at 10 kHz at fs transistors, low passives, 110 C and 1.62 V, 85.9 degrees of phase margin, a wake-up of 2.53 us and 2.42 us on the 1 us ramp, and a supply step of 3.49 mV.
+The gain margin is lowest at 0 C and 1.98 V, where the bias and with it the crossover are highest: 11.9 dB with sf transistors and high passives, 12.0 dB with ss transistors. Two points miss a design target. PSRR at DC is 54.4 dB at fs transistors, low passives, 110 C and 1.62 V, against 55 dB, as before the blocks were drawn. There the supply step lands on the cascodes' VSD, and MO's cascode, which drains into TOP, moves its unit more than MA's (design review, finding 32). At fs transistors, low passives, 0 C and 1.98 V, the schematic's wake-up overshoots by 22.0 mV for about 40 ns, 0.4 us after PD falls, and then settles in 1.02 us. At 1.98 V and 0 C the whole drawn macro rises well above its final value for a short time after PD falls, at every process, which fails the 3 mV overshoot target. The specification's wake-up row still holds. With every block extracted under the schematic top, without the top cell's wiring, the same point has no overshoot and settles in 1.49 us (`signoff sim` of the wake bench with a corner of fs transistors, low passives, 0 C and 1.98 V added to a copy of the configuration). The other lowest figures are 53.3 dB of PSRR at 10 kHz at fs transistors, low passives, 110 C and 1.62 V, 85.9 degrees of phase margin, a wake-up of 2.53 us and 2.42 us on the 1 us ramp, and a supply step of 3.49 mV.
 
 ## One bench at a crossing
 
